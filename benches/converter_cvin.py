@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+DECK = Path("benches/converter_cvin.sp")
+NETLIST = Path("ip/itaro_converter.spice")
+KIT_CELLS = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+Case = namedtuple("Case", "label fet temp vdd passives itail")
+
+PASSIVES = {
+    "typical": ("nom", "res_typical__cap_typical"),
+    "high": ("high", "res_high__cap_high"),
+    "low": ("low", "res_low__cap_low"),
+}
+
+# ITAIL at band code 8 for tt and ss, the low end of the range for ff
+MAIN = [
+    Case("tt", "tt", 27, 1.8, "typical", 20e-6),
+    Case("ss", "ss", -40, 1.62, "high", 14e-6),
+    Case("ff", "ff", 85, 1.98, "low", 10e-6),
+]
+RANGE = [
+    Case("tt", "tt", 27, 1.8, "typical", 10e-6),
+    Case("tt", "tt", 27, 1.8, "typical", 40e-6),
+    Case("ss", "ss", -40, 1.62, "high", 10e-6),
+    Case("ss", "ss", -40, 1.62, "high", 40e-6),
+    Case("ff", "ff", 85, 1.98, "low", 40e-6),
+]
+CROSSINGS = [
+    Case("ss 1.98 V", "ss", -40, 1.98, "high", 14e-6),
+    Case("ff 1.62 V", "ff", 85, 1.62, "low", 10e-6),
+    Case("ss low R", "ss", -40, 1.62, "low", 14e-6),
+    Case("ff high R", "ff", 85, 1.98, "high", 10e-6),
+]
+
+FIGURES = ["c_0v4", "c_0v9", "c_1v4", "monotonic", "c_step_min", "sum_ratio_min",
+           "sum_ratio_max", "sum_ratio_worst", "sat_margin_mv", "r_switch_kohm",
+           "c_tsel01", "c_tsel10", "c_tsel11", "idd_run_ua", "idd_pd_na"]
+STEPS = 37
+
+C_LOW_MAX, C_HIGH_MIN, C_MID_TOL = 0.05, 0.95, 0.02
+MONOTONIC_TOL = 1e-3
+SELECT_TOL = 0.01
+SUM_TOL = 0.10
+R_SWITCH_MAX_KOHM = 20.0
+IDD_PD_MAX_NA = 40.0
+
+
+def header(case):
+    base = f"{PDK_ROOT}/sky130A/libs.tech/combined"
+    res, rescap = PASSIVES[case.passives]
+    lines = [
+        f"* {case.fet} {case.temp} C {case.vdd} V, {case.passives} passives",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {base}/continuous/parameters_fet_{case.fet}.spice",
+        f".include {base}/continuous/parameters_res_{res}.spice",
+        f".include {base}/continuous/parameters_cap_{res}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {base}/continuous/models_{part}.spice")
+    lines += [
+        f".include {base}/corners/{case.fet}.spice",
+        f".include {base}/corners/{case.fet}/specialized_cells.spice",
+        f".include {base}/rescap/{rescap}.spice",
+        f".include {base}/rescap/{rescap}__lin.spice",
+        ".option seed=1",
+        f".temp {case.temp}",
+        f".param vdd={case.vdd}",
+    ]
+    return "\n".join(lines)
+
+
+def case_name(case):
+    return (f"{case.fet}_{case.temp}c_{case.vdd:g}v_{case.passives}_"
+            f"{case.itail * 1e6:.0f}ua").replace("-", "m").replace(".", "p")
+
+
+def run_case(case, workroot, ngspice):
+    workdir = workroot / case_name(case)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    title, body = DECK.read_text().split("\n", 1)
+    body, count = re.subn(r"^\.param itail_bench = \S+$", f".param itail_bench = {case.itail:g}",
+                          body, flags=re.M)
+    if count != 1:
+        sys.exit(f"converter_cvin: {DECK} has no single itail_bench parameter")
+    deck = "\n".join([
+        title,
+        header(case),
+        f".include {KIT_CELLS}",
+        f".include {NETLIST.resolve()}",
+        body,
+    ])
+    (workdir / "run.sp").write_text(deck)
+    run = subprocess.run([ngspice, "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (workdir / "run.log").write_text(log)
+    if run.returncode != 0:
+        return case, None, f"ngspice exited with {run.returncode} (see {workdir / 'run.log'})"
+
+    if re.search(r"^\s*error", log, flags=re.I | re.M):
+        return case, None, f"ngspice reported an error (see {workdir / 'run.log'})"
+
+    figures = {}
+    curve = []
+    try:
+        for line in run.stdout.splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                if match.group(1) in figures:
+                    return case, None, f"{match.group(1)} printed twice"
+                figures[match.group(1)] = float(match.group(2))
+            elif line.startswith("curve "):
+                curve.append([float(x) for x in line.split()[1:]])
+    except ValueError as error:
+        return case, None, f"unreadable output ({error})"
+    missing = [f for f in FIGURES if f not in figures]
+    if missing:
+        return case, None, f"missing figures {', '.join(missing)}"
+    if len(curve) != STEPS:
+        return case, None, f"{len(curve)} curve points instead of {STEPS}"
+    return case, {"figures": figures, "curve": curve}, None
+
+
+def misses(case, f):
+    found = []
+    if f["c_0v4"] > C_LOW_MAX:
+        found.append("C(0.4)")
+    if f["c_1v4"] < C_HIGH_MIN:
+        found.append("C(1.4)")
+    if f["monotonic"] != 1:
+        found.append("monotonic")
+    if abs(f["sum_ratio_worst"] - 1) > SUM_TOL:
+        found.append("sum")
+    if f["sat_margin_mv"] <= 0:
+        found.append("saturation")
+    if f["r_switch_kohm"] >= R_SWITCH_MAX_KOHM:
+        found.append("switch")
+    if max(abs(f["c_tsel01"] - f["c_0v4"]), abs(f["c_tsel10"] - f["c_1v4"]),
+           abs(f["c_tsel11"] - f["c_0v9"])) >= SELECT_TOL:
+        found.append("select")
+    if case.fet == "tt" and abs(f["c_0v9"] - 0.5) > C_MID_TOL:
+        found.append("C(VREF)")
+    if case.fet == "ff" and case.vdd == 1.98 and f["idd_pd_na"] >= IDD_PD_MAX_NA:
+        found.append("power-down")
+    return found
+
+
+def title(case):
+    return f"{case.label} {case.itail * 1e6:.0f} uA"
+
+
+def report(results):
+    lines = ["Converter C(VIN), schematic with estimated wire loads",
+             "VREF = 0.9 V through 1 kOhm, VCTRL through 10 kOhm, ITAIL from an ideal bench source,",
+             "outputs into two pfet_01v8_lvt W=8 L=0.5 diodes with 20 fF each.",
+             f"Limits: C(0.4 V) <= {C_LOW_MAX}, C(1.4 V) >= {C_HIGH_MIN}, (IFAST + ISLOW) / ITAIL within "
+             f"{SUM_TOL:.0%} from 0.4 to 1.4 V,",
+             f"VCTRL switch below {R_SWITCH_MAX_KOHM:g} kOhm, C(VREF) = 0.5 within {C_MID_TOL} at tt, "
+             f"power-down below {IDD_PD_MAX_NA:g} nA at ff 1.98 V,",
+             f"monotonic when no 50 mV step lowers C by more than {MONOTONIC_TOL:g}.", ""]
+
+    lines.append("Figures")
+    lines.append(f"{'figure':<18}" + "".join(f"{title(c):>14}" for c in MAIN))
+    for name in FIGURES:
+        lines.append(f"{name:<18}" + "".join(f"{results[c]['figures'][name]:>14.4g}" for c in MAIN))
+    lines.append("")
+
+    lines.append("Curve every 0.1 V: C, then (IFAST + ISLOW) / ITAIL")
+    lines.append(f"{'VCTRL':>6}" + "".join(f"{'C ' + c.label:>10}" for c in MAIN)
+                 + "".join(f"{'sum ' + c.label:>10}" for c in MAIN))
+    for step in range(0, STEPS, 2):
+        row = f"{step * 0.05:>6.2f}"
+        row += "".join(f"{results[c]['curve'][step][1]:>10.4f}" for c in MAIN)
+        row += "".join(f"{results[c]['curve'][step][2]:>10.4f}" for c in MAIN)
+        lines.append(row)
+    lines.append("")
+
+    lines.append("Corners, ITAIL range and crossings")
+    lines.append(f"{'case':<20}{'C(0.4)':>9}{'C(0.9)':>9}{'C(1.4)':>9}{'sum min':>9}{'sum max':>9}"
+                 f"{'sat mV':>8}{'R kOhm':>8}{'pd nA':>8}  result")
+    for case in MAIN + RANGE + CROSSINGS:
+        f = results[case]["figures"]
+        found = misses(case, f)
+        result = "met" if not found else "MISSED " + ", ".join(found)
+        lines.append(f"{title(case):<20}{f['c_0v4']:>9.4f}{f['c_0v9']:>9.4f}{f['c_1v4']:>9.4f}"
+                     f"{f['sum_ratio_min']:>9.3f}{f['sum_ratio_max']:>9.3f}"
+                     f"{f['sat_margin_mv']:>8.0f}{f['r_switch_kohm']:>8.2f}{f['idd_pd_na']:>8.2f}  {result}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    args = parser.parse_args()
+
+    workroot = Path(args.build) / "blocks" / "converter_cvin"
+    workroot.mkdir(parents=True, exist_ok=True)
+    results = {}
+    failures = []
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for case, result, error in pool.map(lambda c: run_case(c, workroot, args.ngspice),
+                                            MAIN + RANGE + CROSSINGS):
+            if error:
+                failures.append(f"{title(case)}: {error}")
+            else:
+                results[case] = result
+    if failures:
+        sys.exit("converter_cvin: " + "; ".join(failures))
+
+    text = report(results)
+    out = Path(args.build) / "blocks" / "converter_cvin.txt"
+    out.write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurement code of the Itaro ring VCO: frequency, settling, Kvco and counts."""

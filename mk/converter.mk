@@ -1,0 +1,11 @@
+.PHONY: converter-sizing converter-cvin
+
+all: converter-sizing
+
+converter-sizing:
+	$(PYTHON) sizing/converter.py --build $(BUILD) --ngspice $(NGSPICE)
+
+converter-cvin: $(BUILD)/blocks/converter_cvin.txt
+
+$(BUILD)/blocks/converter_cvin.txt: ip/itaro_converter.spice benches/converter_cvin.sp benches/converter_cvin.py
+	$(PYTHON) benches/converter_cvin.py --build $(BUILD) --ngspice $(NGSPICE)
