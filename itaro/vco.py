@@ -1,0 +1,116 @@
+import math
+
+from . import measure, spice
+
+TARGET_HZ = 800e6
+NOMINAL_CODE = 8
+# mean step of the band DAC, for the first guess of the search
+STEP_RATIO = 1.076
+
+# ring nodes set at t = 0 so the ring starts in mid-swing (n low, the chains settled behind it)
+RING_START = {"n": 0, "f1": 1, "s1": 1, "s2": 0, "s3": 1, "z": 1, "d": 1}
+
+
+def sources(vdd, band, vctrl, en="dc", test_en=0.0, win_long=0.0, ref_clk=None):
+    """Bench sources and loads around one itaro_vco instance, as SPICE lines.
+
+    Digital inputs reach the macro through kit buffers on the bench supply, analog
+    inputs through their source resistance, and every output drives its next stage.
+    """
+    lines = [f"vdd vdd 0 {vdd}", f"vbench vb 0 {vdd}"]
+
+    def digital(name, spec):
+        lines.append(f"v{name} {name}_src 0 {spec}")
+        lines.append(f"x{name}_buf {name}_src 0 0 vb vb {name} sky130_fd_sc_hd__buf_1")
+
+    if en == "dc":
+        digital("en", f"{vdd}")
+    else:
+        digital("en", en)
+    for bit in range(4):
+        digital(f"band{bit}", f"{vdd if (band >> bit) & 1 else 0}")
+    digital("test_en", test_en if isinstance(test_en, str) else f"{test_en}")
+    digital("win_long", f"{win_long}")
+    digital("ref_clk", ref_clk or "0")
+    lines.append(f"vvctrl vctrl_src 0 {vctrl}")
+    lines.append("rvctrl vctrl_src vctrl 10k")
+    for name, value in (("vref", 0.9), ("vtlo", 0.4), ("vthi", 1.4)):
+        lines.append(f"v{name} {name}_src 0 {value}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
+    lines.append("xvco vdd 0 en band3 band2 band1 band0 vctrl vref vtlo vthi test_en win_long ref_clk "
+                 f"ckout ckdiv2 ckdiv4 {counts} valid phase itaro_vco")
+    lines.append("xload_ckout ckout 0 0 vb vb ckout_b sky130_fd_sc_hd__inv_4")
+    lines.append("cload_ckout ckout 0 20f")
+    for name in ("ckdiv2", "ckdiv4"):
+        lines.append(f"xload_{name} {name} 0 0 vb vb {name}_b sky130_fd_sc_hd__inv_2")
+        lines.append(f"cload_{name} {name} 0 10f")
+    for name in [f"count{bit}" for bit in range(12)] + ["valid", "phase"]:
+        lines.append(f"cload_{name} {name} 0 5f")
+    return lines
+
+
+def ring_start(vdd, prefix="xvco.xcore"):
+    values = " ".join(f"v({prefix}.{node})={vdd * level:g}" for node, level in RING_START.items())
+    return f".ic {values}"
+
+
+def run_oscillating(name, band, vctrl, tstop_ns, record, extra=(), logic="cosim", start=True):
+    """One transient of the whole VCO started in oscillation; returns the recorded waveforms."""
+    vdd = spice.corner()["vdd"]
+    body = [f"itaro {name}", spice.includes(logic=logic)]
+    body += sources(vdd, band, vctrl)
+    body += list(extra)
+    if start:
+        body.append(ring_start(vdd))
+    table = f"{name}.txt"
+    body += [".control", "set num_threads=1",
+             f"save {' '.join(record)}",
+             f"tran 1p {tstop_ns}n",
+             f"wrdata {table} {' '.join(record)}",
+             ".endc", ".end"]
+    spice.run("\n".join(body) + "\n", name)
+    columns = [_column(item) for item in record]
+    return measure.read_table(spice.workdir() / table, columns)
+
+
+def _column(item):
+    return item.replace("(", "_").replace(")", "").replace("#", "_").replace(".", "_")
+
+
+def frequency_at(band, vctrl, name, tstop_ns=30):
+    """CKOUT and CKDIV4 frequency over the last part of one transient."""
+    vdd = spice.corner()["vdd"]
+    data = run_oscillating(name, band, vctrl, tstop_ns, ["v(ckout)", "v(ckdiv4)"])
+    start = 10e-9
+    f_out = measure.frequency(data["time"], data["v_ckout"], vdd / 2, 12, start=start)
+    f_div4 = measure.frequency(data["time"], data["v_ckdiv4"], vdd / 2, 3, start=start)
+    return f_out, f_div4
+
+
+def band_search(vctrl=0.9, log=None):
+    """Code whose CKOUT frequency at vctrl is nearest the target, in at most three runs."""
+    measured = {}
+
+    def measure_code(code):
+        measured[code] = frequency_at(code, vctrl, f"band{code:02d}")
+        if log:
+            log(f"code {code}: {measured[code][0] / 1e6:.1f} MHz")
+        return measured[code][0]
+
+    first = measure_code(NOMINAL_CODE)
+    guess = NOMINAL_CODE + round(math.log(TARGET_HZ / first) / math.log(STEP_RATIO))
+    guess = min(15, max(0, guess))
+    if guess != NOMINAL_CODE:
+        second = measure_code(guess)
+        # refine the step from the two runs
+        ratio = (second / first) ** (1.0 / (guess - NOMINAL_CODE))
+    else:
+        second, ratio = first, STEP_RATIO
+    neighbour = guess + (-1 if second > TARGET_HZ else 1)
+    if 0 <= neighbour <= 15 and neighbour not in measured and ratio > 1:
+        predicted = second * ratio ** (neighbour - guess)
+        if abs(predicted - TARGET_HZ) < abs(second - TARGET_HZ):
+            measure_code(neighbour)
+    best = min(measured, key=lambda code: abs(measured[code][0] - TARGET_HZ))
+    return best, measured
