@@ -55,18 +55,34 @@ def ring_start(vdd, prefix="xvco.xcore"):
     return f".ic {values}"
 
 
-def run_oscillating(name, band, vctrl, tstop_ns, record, extra=(), logic="cosim", start=True):
-    """One transient of the whole VCO started in oscillation; returns the recorded waveforms."""
+def plain_top():
+    """The top level with the plain mixer ring in the ring core's place, written beside the run."""
+    text = (spice.ROOT / "ip" / "itaro_vco.spice").read_text()
+    text = text.replace(".subckt itaro_vco ", ".subckt itaro_vco_plain ")
+    text = text.replace(" itaro_ring_core\n", " itaro_ring_plain\n")
+    path = spice.workdir() / "itaro_vco_plain.spice"
+    path.write_text(text)
+    return path
+
+
+def run_oscillating(name, band, vctrl, tstop_ns, record, extra=(), logic="cosim", start=True,
+                    en="dc", plain=False, step="10p"):
+    """One transient of the whole VCO, started in oscillation unless start is False."""
     vdd = spice.corner()["vdd"]
     body = [f"itaro {name}", spice.includes(logic=logic)]
-    body += sources(vdd, band, vctrl)
+    lines = sources(vdd, band, vctrl, en=en)
+    if plain:
+        body.append(f".include {plain_top()}")
+        lines = [line.replace(" itaro_vco", " itaro_vco_plain") if line.startswith("xvco ") else line
+                 for line in lines]
+    body += lines
     body += list(extra)
     if start:
         body.append(ring_start(vdd))
     table = f"{name}.txt"
     body += [".control", "set num_threads=1",
              f"save {' '.join(record)}",
-             f"tran 1p {tstop_ns}n",
+             f"tran {step} {tstop_ns}n",
              f"wrdata {table} {' '.join(record)}",
              ".endc", ".end"]
     spice.run("\n".join(body) + "\n", name)
@@ -114,3 +130,29 @@ def band_search(vctrl=0.9, log=None):
             measure_code(neighbour)
     best = min(measured, key=lambda code: abs(measured[code][0] - TARGET_HZ))
     return best, measured
+
+
+def tuning_curve(band, levels, name, plain=False, hold_ns=10.0, first_ns=12.0, count=6, tolerance=0.005):
+    """CKOUT frequency at each VCTRL level of one staircase transient.
+
+    Each level is held for hold_ns; its frequency is the mean of its last count periods, which
+    must agree within tolerance, or the run fails.
+    """
+    vdd = spice.corner()["vdd"]
+    starts = [0.0] + [first_ns + hold_ns * index for index in range(len(levels) - 1)]
+    ends = [first_ns + hold_ns * index for index in range(len(levels))]
+    points = []
+    for index, level in enumerate(levels):
+        if index:
+            points.append(f"{starts[index]:.5g}n {levels[index - 1]:.5g}")
+            points.append(f"{starts[index] + 0.05:.5g}n {level:.5g}")
+        else:
+            points.append(f"0 {level:.5g}")
+    points.append(f"{ends[-1]:.5g}n {levels[-1]:.5g}")
+    source = "pwl(" + " ".join(points) + ")"
+    data = run_oscillating(name, band, source, ends[-1], ["v(ckout)"], plain=plain)
+    freqs = []
+    for index in range(len(levels)):
+        freqs.append(measure.settled_frequency(data["time"], data["v_ckout"], vdd / 2, count, tolerance,
+                                               start=starts[index] * 1e-9, stop=ends[index] * 1e-9))
+    return freqs
