@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+NETLIST = Path(__file__).resolve().parent.parent / "ip" / "itaro_converter.spice"
 
 CORNERS = {
     "tt": {"label": "tt_027C_1v80", "fet": "tt", "res": "nom", "cap": "nom",
@@ -20,18 +21,34 @@ CORNERS = {
 }
 
 ITAIL = 20e-6
+ITAIL_MAX = 40e-6
 VREF = 0.9
-VIN_LOW = 0.4
-TAIL_W, TAIL_L = 1.0, 0.5
-PAIR_L = 0.5
+VIN_LOW, VIN_HIGH = 0.4, 1.4
+UNIT_W, UNIT_L = 1.0, 0.5
+CASCODE_N_W, CASCODE_N_L = 16, 0.5
+
+PAIR_L = 0.8
 PAIR_GM_ID = 21.0
-PAIR_WIDTHS = (4, 8, 12, 16, 24, 32, 48)
-PAIR_VSB = 0.3
-TAIL_KEEP = 0.85
+PAIR_WIDTHS = (4, 8, 16, 32, 48, 64)
+LVT_W = 32
+
+SOURCE_L = 0.5
+SOURCE_GM_ID = 13.5
+SOURCE_WIDTHS = (2, 4, 6, 8, 12, 16)
+CASCODE_P_L = 0.5
+CASCODE_P_GM_ID = 17.0
+CASCODE_P_WIDTHS = (4, 8, 12, 16, 24)
+BIAS_LENGTHS = (0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8)
+SOURCE_VSD = 0.25
+
 RES_W = 0.69
+RES_LENGTHS = tuple(range(50, 81))
+END_MAX = 0.045
+
 MUX_NFET_L, MUX_PFET_L = 0.15, 0.35
 MUX_R_TARGET = 10e3
 LOGIC_LEAK_MAX = 50e-12
+LINE_MAX = 0.4e-12
 
 
 def header(corner):
@@ -63,25 +80,25 @@ def header(corner):
 
 
 def mos(name, d, g, s, b, model, w, l):
-    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w} l={l} "
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={l:g} "
             f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
 
 
 NGSPICE = "ngspice"
 
 
-def simulate(workdir, name, corner, circuit, analysis, vectors):
+def simulate(workdir, name, corner, circuit, analysis, vectors, saves=()):
     deck = workdir / f"{name}.sp"
     data = workdir / f"{name}.dat"
     data.unlink(missing_ok=True)
-    saves = " ".join(v for v in vectors if v.startswith("@"))
+    plain = [v for v in vectors if re.fullmatch(r"[vi]\([^()]*\)", v)]
     text = "\n".join([
         f"converter sizing table {name}",
         header(corner),
         circuit,
         ".control",
         "set num_threads=1",
-        f"save all {saves}",
+        f"save {' '.join(plain)} {' '.join(saves)}",
         analysis,
         "set wr_singlescale",
         f"wrdata {data.name} {' '.join(vectors)}",
@@ -90,8 +107,7 @@ def simulate(workdir, name, corner, circuit, analysis, vectors):
         "",
     ])
     deck.write_text(text)
-    run = subprocess.run([NGSPICE, "-b", deck.name], cwd=workdir,
-                         capture_output=True, text=True)
+    run = subprocess.run([NGSPICE, "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, flags=re.I | re.M):
         sys.exit(f"converter sizing: ngspice failed on {deck}")
@@ -103,39 +119,58 @@ def simulate(workdir, name, corner, circuit, analysis, vectors):
     return table.T
 
 
-def lvt_table(workdir):
-    # per-micron table, source grounded and body held PAIR_VSB below it
+def device(name, model):
+    return f"@m.{name}.msky130_fd_pr__{model}"
+
+
+def gm_id_table(workdir, name, corner, model, polarity, length, width, source, drain):
+    # current per micron and gm/id against gate drive, source and drain held where the block
+    # puts them
+    sign = 1 if polarity == "n" else -1
     circuit = "\n".join([
-        "vd d 0 0.6",
-        "vg g 0 0.5",
-        f"vb b 0 {-PAIR_VSB}",
-        mos("xm", "d", "g", "0", "b", "nfet_01v8_lvt", 4, PAIR_L),
+        f"vs s 0 {source}",
+        f"vd d 0 {drain}",
+        f"vg g 0 {source}",
+        f"vb b 0 {0 if polarity == 'n' else CORNERS[corner]['vdd']}",
+        mos("xm", "d", "g", "s", "b", model, width, length),
     ])
-    dev = "@m.xm.msky130_fd_pr__nfet_01v8_lvt"
-    vgs, idrain, gm = simulate(workdir, "lvt_gmid", "tt", circuit, "dc vg 0.2 0.9 0.002",
-                               ["i(vd)", f"{dev}[gm]"])
-    idrain = -idrain
-    return vgs, idrain / 4, gm / idrain
+    dev = device("xm", model)
+    sweep = f"dc vg {source - sign * 0.6} {source + sign * 1.4} {sign * 0.002}"
+    gate, idrain, gm, vdsat = simulate(workdir, name, corner, circuit, sweep,
+                                       ["i(vd)", f"{dev}[gm]", f"{dev}[vdsat]"],
+                                       [f"{dev}[gm]", f"{dev}[vdsat]"])
+    current = np.abs(idrain)
+    keep = current > 1e-12
+    drive = sign * (gate - source)
+    order = np.argsort(current[keep])
+    density = current[keep][order] / width
+    table = (density, drive[keep][order], (gm[keep] / current[keep])[order],
+             np.abs(vdsat[keep])[order])
+    if len(density) < 20:
+        sys.exit(f"converter sizing: {name} table is empty")
+    return table
 
 
-def vgs_at(table, current, width):
-    vgs, id_per_um, _ = table
-    return float(np.interp(current / width, id_per_um, vgs))
+def at_density(table, density):
+    dens, drive, gm_id, vdsat = table
+    if not dens[0] <= density <= dens[-1]:
+        sys.exit(f"converter sizing: {density:.3g} A/um lies outside the table")
+    return (float(np.interp(density, dens, drive)), float(np.interp(density, dens, gm_id)),
+            float(np.interp(density, dens, vdsat)))
 
 
-def tail_tables(workdir):
-    unit = mos("xd", "d", "d", "0", "0", "nfet_01v8", TAIL_W, TAIL_L)
-    currents, vd = simulate(workdir, "tail_diode", "tt", f"id 0 d {ITAIL / 2}\n{unit}",
-                            "dc id 1e-6 40e-6 1e-6", ["v(d)"])
-    vgs_unit = float(np.interp(ITAIL / 2, currents, vd))
+def input_cascode(workdir, corner, current):
     circuit = "\n".join([
-        f"vg g 0 {vgs_unit}",
-        "vd d 0 0.3",
-        mos("xt", "d", "g", "0", "0", "nfet_01v8", TAIL_W, TAIL_L),
+        f"iin 0 itail {current}",
+        "vref vref 0 0.9",
+        mos("xd1", "top", "itail", "0", "0", "nfet_01v8", UNIT_W, UNIT_L),
+        mos("xd2", "top", "itail", "0", "0", "nfet_01v8", UNIT_W, UNIT_L),
+        mos("xc1", "itail", "vref", "top", "0", "nfet_01v8_lvt", CASCODE_N_W, CASCODE_N_L),
+        mos("xc2", "itail", "vref", "top", "0", "nfet_01v8_lvt", CASCODE_N_W, CASCODE_N_L),
     ])
-    vds, idrain = simulate(workdir, "tail_output", "tt", circuit, "dc vd 0 0.8 0.002",
-                           ["i(vd)"])
-    return vgs_unit, vds, -idrain
+    _, top, gate = simulate(workdir, f"input_{corner}_{current * 1e6:g}u", corner, circuit,
+                            "op", ["v(top)", "v(itail)"])
+    return float(top[0]), float(gate[0])
 
 
 def resistor_table(workdir):
@@ -163,8 +198,10 @@ def mux_table(workdir):
         mos("xp", "b", "0", "a", "vdd", "pfet_01v8_lvt", 1, MUX_PFET_L),
     ])
     vin, gn, gp = simulate(workdir, "mux_gds", "ss", circuit, "dc va 0.4 1.4 0.01",
-                           ["@m.xn.msky130_fd_pr__nfet_01v8_lvt[gds]",
-                            "@m.xp.msky130_fd_pr__pfet_01v8_lvt[gds]"])
+                           [f"{device('xn', 'nfet_01v8_lvt')}[gds]",
+                            f"{device('xp', 'pfet_01v8_lvt')}[gds]"],
+                           [f"{device('xn', 'nfet_01v8_lvt')}[gds]",
+                            f"{device('xp', 'pfet_01v8_lvt')}[gds]"])
     return vin, gn + gp
 
 
@@ -183,26 +220,61 @@ def logic_leakage(workdir):
     return abs(float(p15[0])), abs(float(p25[0])), abs(float(n15[0]))
 
 
-def line_capacitance(workdir, pair_w):
-    # input diode, cascode and tails behind the closed enable gate; read at 10 GHz, far above
-    # the loop that the cascode closes through the diode, which hides the capacitance below it
-    circuit = "\n".join([
-        "vdd vdd 0 {vdd}",
-        f"iin 0 itail dc {ITAIL} ac 1",
-        mos("xd1", "top", "itail", "0", "0", "nfet_01v8", TAIL_W, TAIL_L),
-        mos("xd2", "top", "itail", "0", "0", "nfet_01v8", TAIL_W, TAIL_L),
+def block(netlist, bias_l=None, res_l=None):
+    text = netlist
+    if bias_l is not None:
+        text, count = re.subn(r"^(xbias_p .* l=)\S+", rf"\g<1>{bias_l:g}", text, flags=re.M)
+        if count != 1:
+            sys.exit("converter sizing: no single xbias_p in the netlist")
+    if res_l is not None:
+        text, count = re.subn(r"^(xdegen .* l=)\S+", rf"\g<1>{res_l:g}", text, flags=re.M)
+        if count != 1:
+            sys.exit("converter sizing: no single xdegen in the netlist")
+    return text
+
+
+def bench(netlist, current, vin=VREF):
+    # the block with the ring core's input diodes as its load, vctrl selected
+    return "\n".join([
+        netlist,
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        f"vvin vctrl 0 {vin}",
         f"vref vref 0 {VREF}",
-        mos("xca", "itail", "vref", "top", "0", "nfet_01v8_lvt", pair_w, PAIR_L),
-        mos("xcb", "itail", "vref", "top", "0", "nfet_01v8_lvt", pair_w, PAIR_L),
-        mos("xgn", "tail", "vdd", "itail", "0", "nfet_01v8_lvt", 0.42, MUX_NFET_L),
-        mos("xgp", "tail", "0", "itail", "vdd", "pfet_01v8_lvt", 0.42, MUX_PFET_L),
-        mos("xt1", "s1", "tail", "0", "0", "nfet_01v8", TAIL_W, TAIL_L),
-        mos("xt2", "s2", "tail", "0", "0", "nfet_01v8", TAIL_W, TAIL_L),
-        "vs1 s1 0 0.33",
-        "vs2 s2 0 0.33",
+        f"iin vdd itail {current}",
+        "xconv vdd 0 en 0 0 vctrl 0 0 vref itail ifast islow itaro_converter",
+        "vfast ifast lf 0",
+        "vslow islow ls 0",
+        mos("xlf", "lf", "lf", "0", "0", "nfet_01v8", 2, 0.5),
+        mos("xls", "ls", "ls", "0", "0", "nfet_01v8", 2, 0.5),
     ])
-    freq, _, imag = simulate(workdir, "line_cap", "tt", circuit, "ac lin 1 10e9 10e9",
-                                ["real(1/v(itail))", "imag(1/v(itail))"])
+
+
+def source_vsd(workdir, netlist, bias_l):
+    dev = device("xconv.xsource_vin_a", "pfet_01v8")
+    _, vsd = simulate(workdir, f"vsd_{bias_l:g}", "ss", bench(block(netlist, bias_l=bias_l), ITAIL),
+                      "op", [f"{dev}[vds]"], [f"{dev}[vds]"])
+    return abs(float(vsd[0]))
+
+
+def steering(workdir, netlist, bias_l, res_l, corner):
+    vin, fast, slow = simulate(workdir, f"steer_{corner}_{res_l:g}", corner,
+                               bench(block(netlist, bias_l=bias_l, res_l=res_l), ITAIL),
+                               f"dc vvin 0 {CORNERS[corner]['vdd']} 0.01", ["i(vfast)", "i(vslow)"])
+    mix = fast / (fast + slow)
+    low = float(np.interp(VIN_LOW, vin, mix))
+    high = float(np.interp(VIN_HIGH, vin, mix))
+    slope = float(np.max(np.diff(mix) / np.diff(vin)))
+    return low, high, slope
+
+
+def line_capacitance(workdir, netlist, node):
+    # read at 10 GHz, far above the poles of the mirrors that hold each line
+    circuit = bench(netlist, ITAIL) + f"\niprobe 0 xconv.{node} dc 0 ac 1"
+    if node == "itail":
+        circuit = bench(netlist, ITAIL) + "\niprobe 0 itail dc 0 ac 1"
+    freq, imag = simulate(workdir, f"line_{node}", "tt", circuit, "ac lin 1 10e9 10e9",
+                          [f"imag(1/v({'itail' if node == 'itail' else 'xconv.' + node}))"])
     return float(imag[0] / (2 * np.pi * freq[0]))
 
 
@@ -215,66 +287,113 @@ def main():
     NGSPICE = args.ngspice
     workdir = Path(args.build) / "sizing" / "converter"
     workdir.mkdir(parents=True, exist_ok=True)
+    netlist = NETLIST.read_text()
 
-    # differential pair
-    lvt = lvt_table(workdir)
-    vgs, id_per_um, gm_id = lvt
-    if len(vgs) < 10:
-        sys.exit("converter sizing: lvt table is empty")
+    # an lvt pair needs too much vgs for the tail below it
+    lvt = gm_id_table(workdir, "lvt_ss", "ss", "nfet_01v8_lvt", "n", 0.5, LVT_W, 0.35, 1.2)
+    lvt_vgs = at_density(lvt, ITAIL / 2 / LVT_W)[0]
+
+    # native pair near weak inversion
+    native = gm_id_table(workdir, "native_tt", "tt", "nfet_03v3_nvt", "n", PAIR_L, 4, VREF - 0.05, 1.5)
     pair_w = next((w for w in PAIR_WIDTHS
-                   if np.interp(ITAIL / 2 / w, id_per_um, gm_id) >= PAIR_GM_ID), None)
+                   if at_density(native, ITAIL / 2 / w)[1] >= PAIR_GM_ID), None)
     if pair_w is None:
         sys.exit("converter sizing: no pair width reaches the gm/id target")
-    pair_gm_id = float(np.interp(ITAIL / 2 / pair_w, id_per_um, gm_id))
-    vgs_full = vgs_at(lvt, ITAIL, pair_w)
-    vgs_half = vgs_at(lvt, ITAIL / 2, pair_w)
-    source_low = VREF - vgs_full
-    source_balance = VREF - vgs_half
+    _, pair_gm_id, _ = at_density(native, ITAIL / 2 / pair_w)
+    native_top = gm_id_table(workdir, "native_ss_top", "ss", "nfet_03v3_nvt", "n", PAIR_L, 4, 1.3,
+                             1.45)
+    native_low = gm_id_table(workdir, "native_ss_low", "ss", "nfet_03v3_nvt", "n", PAIR_L, 4, 0.45,
+                             1.45)
+    vgs_top = at_density(native_top, ITAIL_MAX / pair_w)[0]
+    vgs_low = at_density(native_low, 0.05 * ITAIL / pair_w)[0]
 
-    # tail headroom sets the degeneration
-    vgs_unit, vds, itail_unit = tail_tables(workdir)
-    i_ref = float(np.interp(source_balance, vds, itail_unit))
-    v_tail = float(np.interp(TAIL_KEEP * i_ref, itail_unit, vds))
-    resistance = (source_low - v_tail) / (TAIL_KEEP * ITAIL / 2)
+    # tails and references copy the input unit, cascoded alike
+    top_tt, gate_tt = input_cascode(workdir, "tt", ITAIL)
+    top_ss, _ = input_cascode(workdir, "ss", ITAIL)
+    top_ss_max, _ = input_cascode(workdir, "ss", ITAIL_MAX)
 
-    # two pair devices at vref copy the pair at balance onto the input diode's drain
-    cascode_w = 2 * pair_w
-    diode_vds = VREF - vgs_at(lvt, ITAIL, cascode_w)
+    # fold sources
+    source = gm_id_table(workdir, "source_ss", "ss", "pfet_01v8", "p", SOURCE_L, 8, 1.62, 1.3)
+    source_w = next((w for w in SOURCE_WIDTHS
+                     if at_density(source, ITAIL / 2 / w)[1] >= SOURCE_GM_ID), None)
+    if source_w is None:
+        sys.exit("converter sizing: no source width reaches the gm/id target")
+    _, source_gm_id, source_vdsat = at_density(source, ITAIL / 2 / source_w)
 
+    # fold cascodes near weak inversion, so that the fold barely moves as the cascode's current
+    # goes from the ends of the steering to a whole itail
+    cascode = gm_id_table(workdir, "cascode_ss", "ss", "pfet_01v8", "p", CASCODE_P_L, 8, 1.35, 0.8)
+    cascode_w = next((w for w in CASCODE_P_WIDTHS
+                      if at_density(cascode, ITAIL / 2 / w)[1] >= CASCODE_P_GM_ID), None)
+    if cascode_w is None:
+        sys.exit("converter sizing: no cascode width reaches the gm/id target")
+    _, cascode_gm_id, _ = at_density(cascode, ITAIL / 2 / cascode_w)
+    swing = (at_density(cascode, ITAIL / 2 / cascode_w)[0]
+             - at_density(cascode, 0.02 * ITAIL / 2 / cascode_w)[0])
+
+    # cascode gate bias: diode length for the target vsd across each source at ss
+    vsd = {length: source_vsd(workdir, netlist, length) for length in BIAS_LENGTHS}
+    bias_l = min(vsd, key=lambda length: abs(vsd[length] - SOURCE_VSD))
+
+    # degeneration: the longest resistor whose steering stays within END_MAX of both ends
     head, per_um = resistor_table(workdir)
-    res_l = round((resistance - head) / per_um, 1)
+    ends = {}
+    for length in RES_LENGTHS:
+        results = [steering(workdir, netlist, bias_l, length, corner) for corner in CORNERS]
+        ends[length] = (max(max(low, 1 - high) for low, high, _ in results),
+                        [slope for _, _, slope in results])
+        if ends[length][0] > END_MAX:
+            break
+    fitting = [length for length in ends if ends[length][0] <= END_MAX]
+    if not fitting:
+        sys.exit("converter sizing: no degeneration length keeps the ends")
+    res_l = max(fitting)
+    res_end, res_slopes = ends[res_l]
 
     vin, g_on = mux_table(workdir)
     worst = int(np.argmin(g_on))
     mux_w = float(np.ceil(1 / (MUX_R_TARGET * g_on[worst]) * 10) / 10)
     mux_w = max(mux_w, 0.42)
 
-    line_c = line_capacitance(workdir, pair_w)
+    lines = {node: line_capacitance(workdir, netlist, node) for node in ("itail", "tail", "pgate", "vcasc")}
+    over = [node for node, cap in lines.items() if cap > LINE_MAX]
 
     leak15, leak25, leak_n = logic_leakage(workdir)
     logic_pfet_l = 0.15 if leak15 < LOGIC_LEAK_MAX else 0.25
 
     print("converter sizes (tt 27 C 1.8 V unless noted, ITAIL = 20 uA)")
-    print(f"pair       nfet_01v8_lvt W={pair_w:g} L={PAIR_L:g}: gm/id = {pair_gm_id:.1f} at "
-          f"{ITAIL / 2 * 1e6:g} uA, vgs = {vgs_half:.3f} V")
-    print(f"           source at balance {source_balance:.3f} V, at VIN = {VIN_LOW} V "
-          f"{source_low:.3f} V (vgs {vgs_full:.3f} V at {ITAIL * 1e6:g} uA)")
-    print(f"tail       nfet_01v8 W={TAIL_W:g} L={TAIL_L:g}, input diode two of them: "
-          f"vgs = {vgs_unit:.3f} V at {ITAIL / 2 * 1e6:g} uA a unit")
-    print(f"           keeps {TAIL_KEEP:.0%} of its current down to vds = {v_tail:.3f} V")
-    print(f"resistor   R = ({source_low:.3f} - {v_tail:.3f}) V / {TAIL_KEEP * ITAIL / 2 * 1e6:.1f} uA "
-          f"= {resistance / 1e3:.1f} kOhm")
-    print(f"           res_high_po W={RES_W:g} L={res_l:g}: {head:.0f} Ohm + "
-          f"{per_um:.1f} Ohm/um")
-    print(f"cascode    two nfet_01v8_lvt W={pair_w:g} L={PAIR_L:g} with their gates at vref: "
-          f"diode vds = {diode_vds:.3f} V, the tails' vds at balance")
-    print(f"itail line {line_c * 1e15:.0f} fF from the converter's own devices")
+    print(f"lvt pair   nfet_01v8_lvt W={LVT_W} L=0.5 needs vgs = {lvt_vgs:.3f} V at "
+          f"{ITAIL / 2 * 1e6:g} uA at ss, so the pair is native")
+    print(f"pair       nfet_03v3_nvt W={pair_w:g} L={PAIR_L:g}: gm/id = {pair_gm_id:.1f} at "
+          f"{ITAIL / 2 * 1e6:g} uA")
+    print(f"           at ss: vgs = {vgs_top:.3f} V at {ITAIL_MAX * 1e6:g} uA with its source at 1.3 V, "
+          f"{vgs_low:.3f} V at {0.05 * ITAIL * 1e6:g} uA with its source at 0.45 V")
+    print(f"units      nfet_01v8 W={UNIT_W:g} L={UNIT_L:g}, itail diode two of them at "
+          f"{gate_tt:.3f} V, cascodes nfet_01v8_lvt W={CASCODE_N_W} L={CASCODE_N_L}")
+    print(f"           unit drains at {top_tt:.3f} V (tt), {top_ss:.3f} V (ss), "
+          f"{top_ss_max:.3f} V (ss, {ITAIL_MAX * 1e6:g} uA)")
+    print(f"source     pfet_01v8 W={source_w:g} L={SOURCE_L:g} a unit at {ITAIL / 2 * 1e6:g} uA: "
+          f"gm/id = {source_gm_id:.1f}, vdsat = {source_vdsat:.3f} V at ss")
+    print(f"cascode    pfet_01v8 W={cascode_w:g} L={CASCODE_P_L:g} a unit at {ITAIL / 2 * 1e6:g} uA: "
+          f"gm/id = {cascode_gm_id:.1f}, vsg moves {swing:.3f} V at ss from 2% to 100% of itail")
+    print(f"bias       pfet_01v8 W=1 L={bias_l:g}: source vsd = {vsd[bias_l]:.3f} V at ss "
+          f"(target {SOURCE_VSD} V; " + ", ".join(f"L={k:g} {v:.3f} V" for k, v in vsd.items()) + ")")
+    print(f"resistor   res_high_po W={RES_W:g} L={res_l:g}: {(head + per_um * res_l) / 1e3:.1f} kOhm "
+          f"({head:.0f} Ohm + {per_um:.1f} Ohm/um)")
+    print(f"           ends within {res_end:.4f} of 0 and 1 at {VIN_LOW} and {VIN_HIGH} V, largest "
+          f"dC/dVIN " + ", ".join(f"{corner} {slope:.3f}" for corner, slope in zip(CORNERS, res_slopes))
+          + " /V")
+    print("           worst end by length: " + ", ".join(f"{k:g} {v[0]:.4f}" for k, v in ends.items()))
+    print("lines      " + ", ".join(f"{node} {cap * 1e15:.0f} fF" for node, cap in lines.items())
+          + f" (limit {LINE_MAX * 1e15:.0f} fF)")
     print(f"mux        nfet_01v8_lvt W={mux_w:g} L={MUX_NFET_L:g}, pfet_01v8_lvt W={mux_w:g} "
           f"L={MUX_PFET_L:g}: worst ss {1 / g_on[worst] / 1e3:.1f} kOhm um at {vin[worst]:.2f} V, "
           f"{1 / (mux_w * g_on[worst]) / 1e3:.1f} kOhm")
     print(f"logic      pfet_01v8 L={logic_pfet_l:g}: ff 85 C off current of W=0.84 "
           f"{leak15 * 1e12:.0f} pA at L=0.15, {leak25 * 1e12:.0f} pA at L=0.25; "
           f"nfet_01v8 W=0.42 L=0.15 {leak_n * 1e12:.0f} pA")
+    if over:
+        sys.exit("converter sizing: line capacitance over the limit on " + ", ".join(over))
 
 
 if __name__ == "__main__":
