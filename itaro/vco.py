@@ -132,7 +132,7 @@ def band_search(vctrl=0.9, log=None):
     return best, measured
 
 
-def tuning_curve(band, levels, name, plain=False, hold_ns=10.0, first_ns=12.0, count=6, tolerance=0.005):
+def tuning_curve(band, levels, name, plain=False, hold_ns=20.0, first_ns=20.0, count=6, tolerance=0.005):
     """CKOUT frequency at each VCTRL level of one staircase transient.
 
     Each level is held for hold_ns; its frequency is the mean of its last count periods, which
