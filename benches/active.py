@@ -1,8 +1,6 @@
 """Band search, then the supply current averaged over whole CKOUT periods, test logic idle."""
 import sys
 
-import numpy as np
-
 from itaro import measure, spice, vco
 
 
@@ -14,8 +12,7 @@ def main():
     if period.size < 16:
         raise measure.MeasureError(f"only {period.size} periods to average over")
     start, stop = begin[0], begin[0] + period[:16].sum()
-    window = (data["time"] >= start) & (data["time"] <= stop)
-    current = -np.trapz(data["i_vdd"][window], data["time"][window]) / (stop - start)
+    current = -measure.average(data["time"], data["i_vdd"], start, stop)
     print(f"band_code = {best}")
     print(f"idd_ma = {current * 1e3:.4f}")
 

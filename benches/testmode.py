@@ -20,10 +20,12 @@ def main():
     lines = [f"itaro test mode", spice.includes(logic="cosim")]
     lines += vco.sources(vdd, best, 0.9, test_en=test_en, ref_clk=ref_clk)
     lines.append(vco.ring_start(vdd))
+    # trapezoidal integration stalls with a timestep too small at the window's first CKCNT edges
+    lines.append(".option method=gear")
     slow = " ".join(f"v({name})" for name in ["valid", "phase"] + BITS)
     lines += [".control", "set num_threads=1",
               f"save v(ckout) {slow}",
-              "tran 0.5n 1260n 0 10p",
+              "tran 0.5n 1260n 0 20p",
               "wrdata testmode_ckout.txt v(ckout)",
               f"linearize {slow}",
               f"wrdata testmode_logic.txt {slow}",

@@ -88,6 +88,18 @@ def settling_time(time, value, level, t0, tolerance=0.02, reference_count=8):
     return float(begin[last] + period[last] - t0)
 
 
+def average(time, value, start, stop):
+    """Time average of a waveform between start and stop, by the trapezoid rule on its own points."""
+    time, value = _trace(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging interval lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    edges = np.array([start, stop])
+    t = np.concatenate([edges[:1], time[inside], edges[1:]])
+    v = np.concatenate([np.interp(edges[:1], time, value), value[inside], np.interp(edges[1:], time, value)])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
 def kvco(control, freq):
     """Largest gain between adjacent points of a tuning curve, in frequency per volt."""
     control = np.asarray(control, dtype=float)

@@ -15,13 +15,14 @@ class SimulationError(RuntimeError):
 
 
 def corner():
-    """Process, supply and temperature of this run, from signoff or typical."""
-    return {
-        "name": os.environ.get("SIGNOFF_CORNER", "tt_027C_1v80"),
-        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
-    }
+    """Name, process, supply and temperature of this run: signoff's, else a corner named in
+    ITARO_CORNER, else typical."""
+    if "SIGNOFF_VDD" in os.environ:
+        return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    name = os.environ.get("ITARO_CORNER", "tt_027C_1v80")
+    process, vdd, temp, _ = CORNERS[name]
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp}
 
 
 def workdir():
@@ -30,26 +31,39 @@ def workdir():
     return path
 
 
-def _typical_header(path):
-    # the same files signoff includes at its typical corner, for runs made outside it
-    parts = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    lines = ["* typical corner", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+CORNERS = {
+    "tt_027C_1v80": ("tt", 1.8, 27, "typical"),
+    "ss_n40C_1v62": ("ss", 1.62, -40, "high"),
+    "ff_085C_1v98": ("ff", 1.98, 85, "low"),
+    "ss_n40C_1v98": ("ss", 1.98, -40, "high"),
+    "ff_085C_1v62": ("ff", 1.62, 85, "low"),
+}
+
+
+def header(name, path):
+    """A model header for one corner, with the files signoff includes, for runs made outside it."""
+    process, vdd, temp, rescap = CORNERS[name]
+    level = {"typical": "nom"}.get(rescap, rescap)
+    parts = [f"parameters_fet_{process}", f"parameters_res_{level}", f"parameters_cap_{level}",
+             "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+             "models_capacitors"]
+    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {COMBINED / 'continuous' / part}.spice" for part in parts]
-    lines += [f".include {COMBINED / 'corners' / 'tt.spice'}",
-              f".include {COMBINED / 'corners' / 'tt' / 'specialized_cells.spice'}",
-              f".include {COMBINED / 'rescap' / 'res_typical__cap_typical.spice'}",
-              f".include {COMBINED / 'rescap' / 'res_typical__cap_typical__lin.spice'}",
-              ".option seed=1", ".temp 27", ".param vdd=1.8"]
+    lines += [f".include {COMBINED / 'corners' / (process + '.spice')}",
+              f".include {COMBINED / 'corners' / process / 'specialized_cells.spice'}",
+              f".include {COMBINED / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}",
+              f".include {COMBINED / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}",
+              ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def includes(top=True, logic="cosim", cells=True):
     """Include lines for a deck: models, blocks, top level, logic view and kit cells."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    lines = [f".include {header or _typical_header(workdir() / 'typical_header.spice')}"]
+    given = os.environ.get("SIGNOFF_HEADER")
+    corner_name = corner()["name"]
+    lines = [f".include {given or header(corner_name, workdir() / (corner_name + '_header.spice'))}"]
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         lines.append(f".include {netlist}")

@@ -51,7 +51,10 @@ def sources(vdd, band, vctrl, en="dc", test_en=0.0, win_long=0.0, ref_clk=None):
 
 
 def ring_start(vdd, prefix="xvco.xcore"):
-    values = " ".join(f"v({prefix}.{node})={vdd * level:g}" for node, level in RING_START.items())
+    # n is the top level's net, the others lie inside the ring core
+    top = prefix.rsplit(".", 1)[0]
+    values = " ".join(f"v({top if node == 'n' else prefix}.{node})={vdd * level:g}"
+                      for node, level in RING_START.items())
     return f".ic {values}"
 
 
@@ -94,13 +97,21 @@ def _column(item):
     return item.replace("(", "_").replace(")", "").replace("#", "_").replace(".", "_")
 
 
+def mean_frequency(time, value, level, start, least):
+    """Frequency over every whole period after start; at least `least` periods are required."""
+    begin, period = measure.periods(time, value, level, start=start)
+    if period.size < least:
+        raise measure.MeasureError(f"only {period.size} whole periods after {start * 1e9:g} ns, {least} needed")
+    return period.size / float(period.sum())
+
+
 def frequency_at(band, vctrl, name, tstop_ns=30):
     """CKOUT and CKDIV4 frequency over the last part of one transient."""
     vdd = spice.corner()["vdd"]
     data = run_oscillating(name, band, vctrl, tstop_ns, ["v(ckout)", "v(ckdiv4)"])
     start = 10e-9
-    f_out = measure.frequency(data["time"], data["v_ckout"], vdd / 2, 12, start=start)
-    f_div4 = measure.frequency(data["time"], data["v_ckdiv4"], vdd / 2, 3, start=start)
+    f_out = mean_frequency(data["time"], data["v_ckout"], vdd / 2, start, 8)
+    f_div4 = mean_frequency(data["time"], data["v_ckdiv4"], vdd / 2, start, 2)
     return f_out, f_div4
 
 
@@ -150,7 +161,8 @@ def tuning_curve(band, levels, name, plain=False, hold_ns=20.0, first_ns=20.0, c
             points.append(f"0 {level:.5g}")
     points.append(f"{ends[-1]:.5g}n {levels[-1]:.5g}")
     source = "pwl(" + " ".join(points) + ")"
-    data = run_oscillating(name, band, source, ends[-1], ["v(ckout)"], plain=plain)
+    # a 20 ps step reads 0.15% low against 10 ps at typical, the same at every level
+    data = run_oscillating(name, band, source, ends[-1], ["v(ckout)"], plain=plain, step="20p")
     freqs = []
     for index in range(len(levels)):
         freqs.append(measure.settled_frequency(data["time"], data["v_ckout"], vdd / 2, count, tolerance,

@@ -1,6 +1,5 @@
 .PHONY: converter-sizing converter-cvin
 
-all: converter-sizing
 
 converter-sizing:
 	$(PYTHON) sizing/converter.py --build $(BUILD) --ngspice $(NGSPICE)

@@ -9,7 +9,6 @@ LOGIC_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_
 
 .PHONY: logic-cells logic-cosim
 
-all: logic-cells logic-cosim
 
 logic-cells: $(LOGIC_BUILD)/itaro_test_cells.spice
 

@@ -147,3 +147,21 @@ def test_read_table_garbled_fails(tmp_path):
         measure.read_table(path, ["a"])
     with pytest.raises(FileNotFoundError):
         measure.read_table(tmp_path / "missing.txt", ["a"])
+
+
+def test_average_of_known_shapes():
+    time = np.linspace(0.0, 4e-9, 401)
+    ramp = time / 4e-9
+    assert measure.average(time, ramp, 0.0, 4e-9) == pytest.approx(0.5)
+    assert measure.average(time, ramp, 1e-9, 3e-9) == pytest.approx(0.5)
+    assert measure.average(time, ramp, 0.0, 2e-9) == pytest.approx(0.25)
+    time, value = square(1e-9, 20e-9, rise=2e-12, step=1e-12)
+    assert measure.average(time, value, 2e-9, 18e-9) == pytest.approx(0.9, rel=0.01)
+
+
+def test_average_outside_the_waveform_fails():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.average(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.average(time, time, 0.6e-9, 0.5e-9)

@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and found faults are kept here with the test or
+run that covers each. Findings R1 to R9 and M1 to M6 come from that review. Findings C1 and C2
+came later from a second reading of the plan, and D1 to D3 from the first simulations of the
+blocks. A covering run marked "not built" does not exist yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - Typical corner, VCTRL stepped from 0.4 to 1.4 V: with sharp mixer inputs the stronger slow
+       half holds Z at its rail, so f(C) is flat below C = 0.5 and Kvco peaks near 500 MHz/V.
+     - serious
+     - F1 and S3 are starved until their edges last 1.5 times the fast-to-slow separation, and
+       f(C) is measured before the converter is sized.
+     - ring f(C) run, tuning_low, kvco
+     - yes
+   * - R2
+     - Typical corner, two codes 9% apart at 765.5 and 834.4 MHz: the nearest gives CKDIV4 of
+       208.6 MHz against 206 MHz.
+     - serious
+     - Steps of 6% at most from code 6 to code 10 and 9% elsewhere, from a thermometer DAC of 15
+       individually sized units.
+     - function_tt, band DAC table, band map
+     - yes
+   * - R3
+     - One band code over ss at 1.62 V and -40 C against ff at 1.98 V and 85 C: a strong-inversion
+       reference moves 3.1 to 3.9 times, more than sixteen codes can span.
+     - serious
+     - Weak-inversion beta multiplier, current proportional to T/R, and a DAC range of 3.0.
+     - band map at every corner and crossing, function and tuning at every corner
+     - yes
+   * - R4
+     - A 120 MHz span with the best code half a step high leaves f(0.4 V) at 780 MHz.
+     - serious
+     - At least 65 MHz below and above f(VREF) at every corner, with f(VREF) printed.
+     - tuning_low, tuning_high
+     - yes
+   * - R5
+     - Power-down at ff, 1.98 V, 85 C with REF_CLK running draws about 3 uA in the test logic.
+     - serious
+     - REF_CLK is a test pin held low outside test mode, and the bench holds it low.
+     - powerdown
+     - yes
+   * - R6
+     - ss, 1.62 V, -40 C, VCTRL at 1.4 V: pfet diodes leave the converter's input device in triode
+       and C tops out between 0.57 and 0.85.
+     - serious
+     - The pair is folded, so its drains sit near VDD (see D1).
+     - converter C(VIN) run at ss, tuning_high at ss
+     - yes
+   * - R7
+     - EN low at ff: clamping both starving lines fully on turns on the mirror and the diode of
+       each translation branch, hundreds of uA from VDD to VSS.
+     - serious
+     - Diodes of lines clamped on are opened and every translation branch broken, a gate delay
+       before the clamps act. The pmos lines are clamped off instead, and every stage output is
+       held low by its own clamp, so the short-channel pfet switches see no voltage in power-down.
+     - powerdown
+     - yes
+   * - R8
+     - ss, -40 C, CKCNT near 160 MHz: VALID rises while the counter still counts, up to 3 counts
+       short.
+     - serious
+     - VALID rises only after the counter's gate has been synchronised back into the REF_CLK
+       domain.
+     - testmode; logic bench at 150 and 250 MHz
+     - testmode yes, logic bench not built
+   * - R9
+     - EN rising at ss with the DAC on the beta multiplier's line: 1.2 pF, 110 ns to settle.
+     - serious
+     - Buffer mirror before the DAC, DAC devices of L = 0.5 um, no decoupling, at most 0.4 pF a
+       line.
+     - bias_start, startup
+     - yes
+   * - M1
+     - Band searches of five 125 ns runs in every bench take CI to 36 to 60 minutes.
+     - minor
+     - At most three 30 ns runs from an oscillating start, a 10 ps step, and the CPU time of each
+       bench in the README.
+     - CI wall time
+     - yes
+   * - M2
+     - A 250 MHz span gives about 340 MHz/V at its top.
+     - minor
+     - Span of 200 MHz at most.
+     - kvco
+     - yes
+   * - M3
+     - Technique after layout compares an extracted NOR ring with a schematic plain ring.
+     - minor
+     - The layout script draws both rings.
+     - technique after layout
+     - not built
+   * - M4
+     - ff, 85 C, a low band code: the steering width shrinks with ITAIL and Kvco rises by up to
+       1.4 times.
+     - minor
+     - 320 MHz/V budgeted at every corner; the folded converter's width is checked over ITAIL
+       from 10 to 40 uA.
+     - kvco at ff, converter C(VIN) run
+     - yes
+   * - M5
+     - EN falling in a window freezes the enable; WIN_LONG dropping late waits for a wrap of
+       2080 cycles.
+     - minor
+     - Reset while EN or TEST_EN is low, WIN_LONG latched at release.
+     - logic bench, reset test
+     - not built
+   * - M6
+     - ss, 1.62 V, -40 C: a standard-threshold VCTRL switch is nearly off at 0.9 V.
+     - minor
+     - Low-threshold transmission gate, at most 20 kOhm from 0.4 to 1.4 V.
+     - converter C(VIN) run at ss
+     - yes
+   * - C1
+     - The band budget uses only the three sign-off corners, which pair slow with 1.62 V and fast
+       with 1.98 V. At ss, 1.98 V and at ff, 1.62 V the supply no longer offsets the process, and
+       the fixed-code spread grows beyond what sixteen codes span.
+     - serious
+     - Open. The band map is run at both crossings; see the block runs.
+     - band map at the crossings; tuning rows at the crossings
+     - band map yes, rows not built
+   * - C2
+     - The powerdown bench uses the logic as Yosys writes it. The routed logic adds port, clock
+       tree and hold buffers that leak too, and no row sees them.
+     - serious
+     - Open. The powerdown bench must take the flow's final routed netlist once the flow exists.
+     - powerdown with the routed logic
+     - not built
+   * - D1
+     - Converter with nfet_01v8_lvt pair, tails to VSS and pfet diodes: the steering width can't
+       exceed about +-0.3 V, because at VIN = 0.4 V the tail runs out of headroom and at 1.4 V the
+       input device leaves saturation. dC/dVIN of 1.7 to 2.6 per volt.
+     - serious
+     - Folded pair of native nfet_03v3_nvt devices with cascoded tails: +-0.5 V.
+     - converter C(VIN) run
+     - yes
+   * - D2
+     - The ring core's frequency at fixed current is 1.5 times higher at ff than at ss, and it
+       grows only as I^0.6 with the band current, so the band range does not cover the corner
+       spread.
+     - serious
+     - Open, listed as pending.
+     - band map at every corner, function at ss and ff
+     - yes
+   * - D3
+     - pfet_01v8 at L = 0.15 leaks 57 nA/um at ff, 85 C: the output buffer drew 585 nA in power-down.
+     - serious
+     - Output buffer pfets at L = 0.18 (1.4 nA/um); the ring core's switches never see the supply
+       in power-down.
+     - powerdown
+     - yes

@@ -1,0 +1,85 @@
+# Itaro
+
+Itaro is an 800 MHz voltage-controlled ring oscillator, a hard macro on SKY130 for the integer-N
+PLL of a duty-cycled sub-GHz radio. Its gain is held low by asymmetric pulse-width control: a fast
+three-stage loop and a slow five-stage loop share a current-weighted mixer, and the inverter that
+both loops share is a NOR whose second input comes from a fixed-delay path, so the control voltage
+moves only the HIGH width of each period. The macro wakes within 100 ns, draws under 1 uA when
+off, and counts its own frequency against a 100 MHz reference for a production tester.
+
+```
+ VCTRL --+
+ VTLO  --+-- test mux -- VIN --+                        IFAST, ISLOW
+ VTHI  --+      ^ TSEL         converter (VIN - VREF) ---------------+
+ VREF  ------------------------+   ^ ITAIL                           v
+ EN ----> bias: beta multiplier ---+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
+          with start-up leg            +------- IRING ----------> (NOR ring)         TSPC /2 ------> CKDIV2
+                                                                                     TSPC /2 ------> CKDIV4
+ TEST_EN, WIN_LONG, REF_CLK, EN ---> test logic <--- CKCNT (CKDIV4 gated by TEST_EN)
+                                       +--> TSEL[1:0], COUNT[11:0], VALID, PHASE
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with estimated wire loads,
+nothing drawn yet) and names its run, which is recorded with all its figures in the document
+[doc/results.rst](doc/results.rst). Rows not met yet stand in [signoff/pending](signoff/pending).
+
+RESULTS_TABLE
+
+## Use
+
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, Python 3 with numpy and
+pytest, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that CI
+runs on every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make run` | the whole VCO at typical: band search, f at mid control and the tuning curve |
+| `make test` | builds everything from source, runs the pytest cases, runs `signoff run` on each configuration and prints `signoff/pending` |
+
+Block runs that are not sign-off rows are make targets whose results are kept in
+[doc/block_runs.rst](doc/block_runs.rst): `make ring-fc`, `make converter-cvin`, `make band-map`
+and `make bias-dac`. `make sizing` prints the sizes that the netlists use.
+
+## Pins
+
+The top subcircuit `itaro_vco` in `ip/itaro_vco.spice` has its ports in this order:
+`vdd vss en band3 band2 band1 band0 vctrl vref vtlo vthi test_en win_long ref_clk ckout ckdiv2
+ckdiv4 count11 ... count0 valid phase`. It instantiates `itaro_test`, the test logic, whose two
+simulation views `make logic` builds from `rtl/itaro_test.sv`.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | high runs the macro, low powers it down |
+| band3 to band0 | input | coarse band code |
+| vctrl | analog input | control voltage, 0.4 to 1.4 V in use |
+| vref | analog input | 0.9 V reference |
+| vtlo, vthi | analog input | test voltages, 0.4 and 1.4 V |
+| test_en | input | starts the test sequence, low in normal use |
+| win_long | input | count window of 1024 reference cycles when high, 32 when low |
+| ref_clk | input | 100 MHz test reference, held low outside test mode |
+| ckout | output | full-rate clock |
+| ckdiv2, ckdiv4 | output | divided clocks |
+| count11 to count0 | output | result of the last count window |
+| valid | output | high for 8 reference cycles once the count is complete |
+| phase | output | low for the VTLO window, high for the VTHI window |
+
+## CPU time
+
+CPU_TABLE
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| ip/ | one SPICE file for each block and the top level |
+| rtl/, logic/ | test logic and the scripts that make its kit-cell and d_cosim views |
+| sizing/ | sizing scripts; their ngspice tables are build products |
+| benches/ | sign-off benches and block runs |
+| itaro/ | measurement code used by the benches |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| tests/ | pytest cases, the logic's Icarus bench and the planted faults |
+| doc/ | design review, results, block runs and notes on design failures |
