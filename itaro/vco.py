@@ -4,8 +4,8 @@ from . import measure, spice
 
 TARGET_HZ = 800e6
 NOMINAL_CODE = 8
-# mean step of the band DAC, for the first guess of the search
-STEP_RATIO = 1.076
+# mean frequency step from code to code at typical, for the first guess of the search
+STEP_RATIO = 1.04
 
 # ring nodes set at t = 0 so the ring starts in mid-swing (n low, the chains settled behind it)
 RING_START = {"n": 0, "f1": 1, "s1": 1, "s2": 0, "s3": 1, "z": 1, "d": 1}
@@ -109,41 +109,47 @@ def frequency_at(band, vctrl, name, tstop_ns=30):
     """CKOUT and CKDIV4 frequency over the last part of one transient."""
     vdd = spice.corner()["vdd"]
     data = run_oscillating(name, band, vctrl, tstop_ns, ["v(ckout)", "v(ckdiv4)"])
-    start = 10e-9
-    f_out = mean_frequency(data["time"], data["v_ckout"], vdd / 2, start, 8)
-    f_div4 = mean_frequency(data["time"], data["v_ckdiv4"], vdd / 2, start, 2)
+    # the ring starts in mid-swing with its bias already settled, so 5 ns is enough to discard
+    start = 5e-9
+    f_out = mean_frequency(data["time"], data["v_ckout"], vdd / 2, start, 6)
+    f_div4 = mean_frequency(data["time"], data["v_ckdiv4"], vdd / 2, start, 1)
     return f_out, f_div4
 
 
-def band_search(vctrl=0.9, log=None):
-    """Code whose CKOUT frequency at vctrl is nearest the target, in at most three runs."""
+def band_search(vctrl=0.9, log=None, run=None):
+    """Code whose CKOUT frequency at vctrl is nearest the target, in at most three runs.
+
+    The first run is at the middle code. The second is the code that the mean frequency step
+    predicts, and the third the code that the step seen between those two predicts. run(code,
+    vctrl, name) returns the CKOUT and CKDIV4 frequencies, a transient of the whole VCO unless
+    given.
+    """
+    run = run or frequency_at
     measured = {}
 
     def measure_code(code):
-        measured[code] = frequency_at(code, vctrl, f"band{code:02d}")
+        measured[code] = run(code, vctrl, f"band{code:02d}")
         if log:
             log(f"code {code}: {measured[code][0] / 1e6:.1f} MHz")
         return measured[code][0]
 
+    def nearest(code, freq, ratio):
+        return min(15, max(0, code + round(math.log(TARGET_HZ / freq) / math.log(ratio))))
+
     first = measure_code(NOMINAL_CODE)
-    guess = NOMINAL_CODE + round(math.log(TARGET_HZ / first) / math.log(STEP_RATIO))
-    guess = min(15, max(0, guess))
-    if guess != NOMINAL_CODE:
-        second = measure_code(guess)
-        # refine the step from the two runs
-        ratio = (second / first) ** (1.0 / (guess - NOMINAL_CODE))
-    else:
-        second, ratio = first, STEP_RATIO
-    neighbour = guess + (-1 if second > TARGET_HZ else 1)
-    if 0 <= neighbour <= 15 and neighbour not in measured and ratio > 1:
-        predicted = second * ratio ** (neighbour - guess)
-        if abs(predicted - TARGET_HZ) < abs(second - TARGET_HZ):
-            measure_code(neighbour)
+    second_code = nearest(NOMINAL_CODE, first, STEP_RATIO)
+    if second_code != NOMINAL_CODE:
+        second = measure_code(second_code)
+        ratio = (second / first) ** (1.0 / (second_code - NOMINAL_CODE))
+        if ratio > 1.0:
+            third_code = nearest(second_code, second, ratio)
+            if third_code not in measured:
+                measure_code(third_code)
     best = min(measured, key=lambda code: abs(measured[code][0] - TARGET_HZ))
     return best, measured
 
 
-def tuning_curve(band, levels, name, plain=False, hold_ns=20.0, first_ns=20.0, count=6, tolerance=0.005):
+def tuning_curve(band, levels, name, plain=False, hold_ns=25.0, first_ns=20.0, count=6, tolerance=0.005):
     """CKOUT frequency at each VCTRL level of one staircase transient.
 
     Each level is held for hold_ns; its frequency is the mean of its last count periods, which
