@@ -42,7 +42,42 @@ the same range, 3.2 times as much.
 Converter C(VIN)
 ----------------
 
-CONVERTER_SECTION
+Run ``make converter-cvin`` on 2026-12-25: C = IFAST / (IFAST + ISLOW) against VIN from 0 to
+1.8 V, VREF at 0.9 V through 1 kOhm, VCTRL through 10 kOhm, ITAIL from a bench source, the outputs
+into copies of the ring core's receiving diodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, ITAIL
+     - C at 0.4 / 0.9 / 1.4 V
+     - largest dC/dVIN (1/V)
+     - worst saturation margin (mV)
+     - VCTRL switch, worst from 0.4 to 1.4 V (kOhm)
+   * - tt, 20 uA
+     - 0.039 / 0.500 / 0.958
+     - 1.105
+     - 77
+     - 2.70
+   * - ss, 1.62 V, -40 C, 20 uA
+     - 0.040 / 0.500 / 0.957
+     - 1.065
+     - 68
+     - 8.52
+   * - ff, 1.98 V, 85 C, 20 uA
+     - 0.038 / 0.500 / 0.961
+     - 1.167
+     - 93
+     - 1.80
+
+The saturation margin is the worst over the native pair, the fold sources and the cascodes from
+VIN = 0.4 to 1.4 V, so the input device of the review's finding R6 keeps its drain headroom at ss,
+and the low-threshold VCTRL switch of finding M6 stays far below 20 kOhm. The curve is monotonic
+from 0 to VDD at every corner, and IFAST + ISLOW stays within 1.3% of its value at VREF. The
+steering width of the folded pair is about +-0.5 V at 20 uA, the plan's figure, but it follows ITAIL
+times the degeneration resistor: at 10 uA the slope reaches 1.9 per volt, and at 40 uA C stops at
+0.20 and 0.80 at the two test voltages. At the ff, 1.62 V crossing C(1.4 V) is only 0.89, because
+the native input device leaves saturation. These are the review's finding M4, still open.
 
 Band map
 --------

@@ -124,12 +124,15 @@ blocks. A covering run marked "not built" does not exist yet and stands in the p
      - yes
    * - C1
      - The band budget uses only the three sign-off corners, which pair slow with 1.62 V and fast
-       with 1.98 V. At ss, 1.98 V and at ff, 1.62 V the supply no longer offsets the process, and
-       the fixed-code spread grows beyond what sixteen codes span.
-     - serious
-     - Open. The band map is run at both crossings; see the block runs.
-     - band map at the crossings; tuning rows at the crossings
-     - band map yes, rows not built
+       with 1.98 V. If a stage's delay goes as C VDD / 2I, the supply offsets the process there, and
+       at ss, 1.98 V and at ff, 1.62 V the fixed-code spread grows beyond sixteen codes.
+     - serious for the plan
+     - The band map at both crossings shows the opposite in this ring: its frequency rises with
+       the supply, so the crossings lie inside the sign-off corners (800 MHz at code 12 or 13 at
+       ss, 1.98 V and near code 3 at ff, 1.62 V). A reference that rises with VDD would widen the
+       spread here, so none was added. The spread that does break the plan is D2.
+     - band map at the crossings
+     - yes
    * - C2
      - The powerdown bench uses the logic as Yosys writes it. The routed logic adds port, clock
        tree and hold buffers that leak too, and no row sees them.

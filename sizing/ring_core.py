@@ -11,9 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
-# starving current density of the ring: 30 uA into the w = 4 input diode
-DENSITY_UA_PER_UM = 7.5
-TARGET_MHZ = 940.0
+# starving current density of the ring: 30 uA into the w = 4.6 input diode
+DENSITY_UA_PER_UM = 6.5
+TARGET_MHZ = 810.0
 SCALES = np.round(np.arange(0.5, 3.51, 0.1), 2)
 
 HEADER = f"""* typical corner
@@ -48,9 +48,9 @@ def delay_table(build):
         deck = HEADER + STAGE + f"""
 vdd vdd 0 {{vdd}}
 iring vdd vn 30u
-xnd vn vn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt vp vn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd vn vn 0 0 sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xnt vp vn 0 0 sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xpd vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
 vin a 0 pulse(0 {{vdd}} 1n 150p 150p 1.5n 3.3n)
 xdrive a b vp vn vdd 0 stage s=1.6
 xdut b c vp vn vdd 0 stage s={scale:g}
@@ -95,14 +95,14 @@ def main():
 
     # slow chain: s1 and s2 set the separation, so they run at the table's mid scale
     slow = 1.6
-    # f1 and s3 at the most current that keeps the separation above 180 ps, for about 15% of period
+    # f1 and s3 at the most current that keeps the separation above 200 ps, for about 15% of period
     # span, and their edges 50% longer than it, because a starved mixer half conducts over the
     # middle of its input edge only
     best = None
     for fast in SCALES:
         for last in SCALES:
             separation = 2 * delay(slow) + delay(last) - delay(fast)
-            if separation < 180e-12:
+            if separation < 200e-12:
                 continue
             if edge(fast) >= 1.5 * separation and edge(last) >= 1.5 * separation:
                 if best is None or fast + last > best[0] + best[1]:
@@ -123,16 +123,16 @@ def main():
         width = 4 * scale
         print(f"{name:7s} scale {scale:4.2f}  {DENSITY_UA_PER_UM * width:5.1f} uA  starving w = {width:.2f} um, "
               f"delay {delay(scale) * 1e12:4.0f} ps")
-    # mixer: the pmos half (z rising, the high width) at full weight 1.5 times as strong as s1; the
+    # mixer: the pmos half (z rising, the high width) at full weight 1.75 times as strong as s1; the
     # nmos half 2.5 times stronger, so z falls well ahead of d and the low width stays with the d path
     itail = 20.0
-    pmos_gain = round(1.5 * DENSITY_UA_PER_UM * 4 * slow / itail * 2) / 2
+    pmos_gain = round(1.75 * DENSITY_UA_PER_UM * 4 * slow / itail * 2) / 2
     nmos_gain = round(2.5 * pmos_gain)
     print(f"mixer   pmos half {pmos_gain:.1f} x itail, w = {pmos_gain * 4:.1f} um from the w = 4 pmos reference; "
           f"nmos half {nmos_gain:.0f} x itail, w = {nmos_gain * 2:.0f} um from the w = 2 input diode")
     print(f"rough period from the table at c = 0.5: {period_guess * 1e12:.0f} ps "
           f"({1e6 / (period_guess * 1e12):.0f} MHz); the ring's f(c) run gives the real one, "
-          f"aimed at {TARGET_MHZ:.0f} MHz at code 8")
+          f"and the input diode's width sets it near {TARGET_MHZ:.0f} MHz at code 8")
 
 
 if __name__ == "__main__":
