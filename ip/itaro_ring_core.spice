@@ -52,21 +52,21 @@ xnstsw vps sw vts vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2
 xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsdcl vps clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nor, 84 uA, past the knee of the delay table (sizing/ring_core.py)
-xnorps nor_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.5 ad=3.248 as=3.248 pd=22.98 ps=22.98
+* nor, 75 uA, past the knee of the delay table (sizing/ring_core.py)
+xnorps nor_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
 xnorpa nor_m z nor_p vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xnorpb n d nor_m vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xnorna n z nor_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnornb n d nor_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnorns nor_n vn vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xnorns nor_n vn vss vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
 
-* fast chain, 33 uA: its edge is 1.5 times the 183 ps separation (sizing/ring_core.py)
+* fast chain, 29 uA: its 336 ps edge spans the 203 ps separation with room (sizing/ring_core.py)
 xf1ps f1_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xf1pw f1 n f1_p vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xf1nw f1 n f1_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xf1ns f1_n vn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
-* slow chain, 48 uA in s1 and s2 for the separation, 33 uA in s3 for a slow mixer edge
+* slow chain, 42 uA in s1 and s2 for the separation, 29 uA in s3 for a slow mixer edge
 xs1ps s1_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 xs1pw s1 n s1_p vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xs1nw s1 n s1_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -80,7 +80,7 @@ xs3pw s3 s2 s3_p vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3
 xs3nw s3 s2 s3_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs3ns s3_n vn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
-* d path, 40 uA: slower than the slow mixer half at every corner, so z always arrives first
+* d path, 34 uA: slower than the slow mixer half at every corner, so z always arrives first
 xdps d_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=5.28 l=0.5 ad=1.5312 as=1.5312 pd=11.14 ps=11.14
 xdpa d s3 d_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdpb d en d_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
