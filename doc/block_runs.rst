@@ -8,7 +8,7 @@ comes from the schematic: transistor netlists with estimated wire loads, nothing
 Ring core f(C)
 --------------
 
-Run ``make ring-fc`` on 2026-12-25 at typical, the ring core alone with bench currents at code 8
+Run ``make ring-fc`` on 2026-12-25 at commit d1fee0a, at typical, the ring core alone with bench currents at code 8
 (IRING 30 uA, ITAIL 20 uA, C set by the split of ITAIL) and the output buffer's tap as its load.
 
 .. list-table::
@@ -18,25 +18,25 @@ Run ``make ring-fc`` on 2026-12-25 at typical, the ring core alone with bench cu
      - NOR ring (MHz)
      - plain ring (MHz)
    * - 0.05
-     - 718.9
-     - 884.3
+     - 723.9
+     - 891.6
    * - 0.25
-     - 760.2
-     - 1140.6
+     - 765.5
+     - 1151.8
    * - 0.50
-     - 805.7
-     - 1248.6
+     - 811.8
+     - 1261.0
    * - 0.75
-     - 849.0
-     - 1330.3
+     - 855.8
+     - 1343.4
    * - 0.95
-     - 885.6
-     - 1424.3
+     - 891.5
+     - 1435.6
 
-The NOR ring tunes over 166.7 MHz from C = 0.05 to 0.95, in steps of 8.2 to 12.0 MHz for every
+The NOR ring tunes over 167.6 MHz from C = 0.05 to 0.95, in steps of 8.3 to 12.1 MHz for every
 0.05 of C, so the mixer interpolates over the whole range and the flat region of the review's
-finding R1 is gone. Its period at C = 0.5 lies 1.5% below the mean of the periods at the two ends,
-so C(VREF) = 0.5 sits close to the middle of the period range. The plain ring spans 540.1 MHz over
+finding R1 is gone. Its period at C = 0.5 lies 1.6% below the mean of the periods at the two ends,
+so C(VREF) = 0.5 sits close to the middle of the period range. The plain ring spans 544.1 MHz over
 the same range, 3.2 times as much.
 
 Converter C(VIN)
@@ -82,7 +82,7 @@ the native input device leaves saturation. These are the review's finding M4, st
 Band map
 --------
 
-Run ``make band-map`` on 2026-12-25: CKOUT frequency of the whole VCO at VCTRL = VREF for each of
+Run ``make band-map`` on 2026-12-25 at commit d1fee0a: CKOUT frequency of the whole VCO at VCTRL = VREF for each of
 the 16 codes, at the three sign-off corners and at the two supply crossings.
 
 .. list-table::
@@ -96,52 +96,53 @@ the 16 codes, at the three sign-off corners and at the two supply crossings.
      - largest step, codes 6 to 10
      - largest step elsewhere
    * - tt, 1.80 V, 27 C
-     - 595.6
-     - 817.2
-     - 1058.4
-     - 1.78
+     - 601.5
+     - 823.3
+     - 1062.8
+     - 1.77
      - 3.0%
      - 4.5%
    * - ss, 1.62 V, -40 C
-     - 282.0
-     - 428.9
-     - 601.4
-     - 2.13
+     - 284.9
+     - 432.9
+     - 604.1
+     - 2.12
      - 4.0%
      - 5.9%
    * - ff, 1.98 V, 85 C
-     - 786.7
-     - 1205.5
-     - 1540.4
-     - 1.96
-     - 3.3%
-     - 7.1%
+     - 798.2
+     - 1214.8
+     - 1546.3
+     - 1.94
+     - 3.2%
+     - 7.0%
    * - ss, 1.98 V, -40 C
-     - 524.5
-     - 680.6
-     - 894.4
-     - 1.71
+     - 528.3
+     - 686.8
+     - 900.1
+     - 1.70
      - 2.8%
      - 4.5%
    * - ff, 1.62 V, 85 C
-     - 704.1
-     - 971.2
-     - 1188.9
-     - 1.69
+     - 710.8
+     - 976.2
+     - 1192.7
+     - 1.68
      - 2.7%
      - 4.7%
 
 The plan budgets a spread of 2.5 at a fixed code over the three corners and a range of 3.0 over
-the codes. At code 8 the spread is 1205.5 / 428.9 = 2.81, and the codes span only 1.7 to 2.1 in
+the codes. At code 8 the spread is 1214.8 / 432.9 = 2.81, and the codes span only 1.7 to 2.1 in
 frequency, although the DAC spans 3.09 in current, because the ring's frequency grows only about
-as the square root of its current. Typical lands at code 8, 817.2 MHz, and every step there is
-within the plan's 6% and 9%. At ss, 1.62 V even code 15 reaches only 601.4 MHz, so the function
-and tuning rows cannot be met there; at ff, 1.98 V code 0 gives 786.7 MHz, just inside. At the
-crossings the spread widens as the second review expected at ss, where the supply moves the
-frequency far more than the 1/VDD of an ideal starved stage (680.6 MHz at 1.98 V against 428.9 at
-1.62 V), because at 1.62 V and -40 C the stage switches, not the starving devices, limit the
-current. Both crossings stay within the code range (ss at 1.98 V reaches 800 MHz near code 12,
-ff at 1.62 V near code 3). These results are the design review's finding D2, which stays open.
+as the square root of its current. Typical lands at code 7, 799.6 MHz, and every step there is
+within the plan's 6% and 9%. At ss, 1.62 V even code 15 reaches only 604.1 MHz, so the function
+and tuning rows cannot be met there; at ff, 1.98 V code 0 gives 798.2 MHz, just inside. At the
+crossings the supply moves the frequency the other way from an ideal starved stage, whose frequency
+falls as 1/VDD: at ss the frequency at code 8 rises from 432.9 MHz at 1.62 V to 686.8 MHz at
+1.98 V, which points to the stage switches, not the starving devices, limiting the current at
+1.62 V and -40 C. Both crossings therefore lie between the sign-off corners and stay within the
+code range (ss at 1.98 V reaches 800 MHz between codes 12 and 13, ff at 1.62 V between codes 2
+and 3). These results are the design review's finding D2, which stays open.
 
 Band DAC
 --------

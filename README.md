@@ -25,7 +25,26 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 nothing drawn yet) and names its run, which is recorded with all its figures in the document
 [doc/results.rst](doc/results.rst). Rows not met yet stand in [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+| row | limit | typical | worst, where | status |
+|---|---|---|---|---|
+| function_tt, CKDIV4 at VREF with the best code | 194 to 206 MHz | 199.88 MHz (code 7) | | met |
+| function, the same over corners | 190 to 210 MHz | 199.88 MHz | 151.86 MHz, ss 1.62 V -40 C | missed |
+| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 704.7 MHz | 726.7 MHz, mismatch sample 8 | met; one mismatch sample gives no value |
+| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 883.9 MHz | 643.2 MHz, ss 1.62 V -40 C | missed |
+| kvco, largest in 50 mV steps | at most 400 MHz/V | 214.0 MHz/V | 727.8 MHz/V, mismatch sample 7 | missed |
+| technique, NOR span over plain span | at most 0.6 | 0.2992 | | met |
+| startup, EN to settled period | at most 100 ns | 54.4 ns | 77.0 ns, ss 1.62 V -40 C | met |
+| bias_start, EN to settled reference | at most 50 ns | 26.5 ns | 27.0 ns, ss 1.62 V -40 C | met |
+| bias_ramp, reference after a supply ramp | 98 to 102 % | 100 % | 100 % | met |
+| powerdown, supply current with EN low | at most 1 uA | | 0.0326 uA, ff 1.98 V 85 C | met |
+| active, supply current running | at most 1.2 mA | 0.4106 mA | | met |
+| testmode, 32-cycle count error | at most 1 count | 0.58 | 0.636, ss 1.62 V -40 C | met |
+| phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -73.3 dBc/Hz | -72.7 dBc/Hz, ss 1.62 V -40 C | missed |
+| model, logic bench, logic reset, flow rows | | | | not built |
+
+All figures: run S2, the whole `signoff run` of 2026-12-25 at commit d1fee0a, from the schematic.
+The f at VREF is 798.2 MHz at typical with code 7, and the tuning curve there runs from 704.7 MHz
+at 0.4 V to 883.9 MHz at 1.4 V.
 
 ## Use
 
@@ -69,7 +88,24 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 
 ## CPU time
 
-CPU_TABLE
+CPU time of each bench at typical, one ngspice thread, measured on 2026-12-25 at commit d1fee0a with
+`signoff sim signoff/itaro.toml BENCH --corner tt_027C_1v80 --samples 0` under `/usr/bin/time`
+(user plus system seconds). The whole run takes each bench at three corners, and the tuning
+bench also at eight mismatch samples.
+
+| bench | CPU time at typical (s) |
+|---|---|
+| function | 26.7 |
+| tuning | 203.6 |
+| technique | 91.9 |
+| startup | 120.5 |
+| bias_start | 10.1 |
+| active | 52.9 |
+| powerdown | 15.4 |
+| testmode | 549.3 |
+| phase_noise | 1.9 |
+
+CI_WALL
 
 ## Layout of the repository
 
