@@ -3,6 +3,7 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
+export PYTHONPATH := $(CURDIR)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -8,18 +8,14 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from itaro.spice import model_header
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = Path("benches/converter_cvin.sp")
 NETLIST = Path("ip/itaro_converter.spice")
 KIT_CELLS = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 Case = namedtuple("Case", "label fet temp vdd passives itail")
-
-PASSIVES = {
-    "typical": ("nom", "res_typical__cap_typical"),
-    "high": ("high", "res_high__cap_high"),
-    "low": ("low", "res_low__cap_low"),
-}
 
 # nominal ITAIL at every corner, then the ends of its range and the band code 8 currents of the
 # bias at ss and ff
@@ -62,31 +58,7 @@ IDD_RUN_MAX_UA = 80.0
 
 
 def header(case):
-    base = f"{PDK_ROOT}/sky130A/libs.tech/combined"
-    res, rescap = PASSIVES[case.passives]
-    lines = [
-        f"* {case.fet} {case.temp} C {case.vdd} V, {case.passives} passives",
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-        f".include {base}/continuous/parameters_fet_{case.fet}.spice",
-        f".include {base}/continuous/parameters_res_{res}.spice",
-        f".include {base}/continuous/parameters_cap_{res}.spice",
-    ]
-    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {base}/continuous/models_{part}.spice")
-    lines += [
-        f".include {base}/corners/{case.fet}.spice",
-        f".include {base}/corners/{case.fet}/specialized_cells.spice",
-        f".include {base}/rescap/{rescap}.spice",
-        f".include {base}/rescap/{rescap}__lin.spice",
-        ".option seed=1",
-        f".temp {case.temp}",
-        f".param vdd={case.vdd}",
-    ]
-    return "\n".join(lines)
+    return model_header(case.fet, case.passives, case.temp, case.vdd)
 
 
 def case_name(case):

@@ -40,14 +40,15 @@ CORNERS = {
 }
 
 
-def header(name, path):
-    """A model header for one corner, with the files signoff includes, for runs made outside it."""
-    process, vdd, temp, rescap = CORNERS[name]
+def model_header(process, rescap, temp, vdd, title=None):
+    """The kit's model includes for one process corner, passive corner ('typical', 'high' or
+    'low'), temperature and supply, as signoff's own header has them."""
     level = {"typical": "nom"}.get(rescap, rescap)
     parts = [f"parameters_fet_{process}", f"parameters_res_{level}", f"parameters_cap_{level}",
              "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
              "models_capacitors"]
-    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+    lines = [f"* {title or f'{process} {temp} C {vdd} V, {rescap} passives'}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {COMBINED / 'continuous' / part}.spice" for part in parts]
     lines += [f".include {COMBINED / 'corners' / (process + '.spice')}",
@@ -55,7 +56,18 @@ def header(name, path):
               f".include {COMBINED / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}",
               f".include {COMBINED / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}",
               ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
-    path.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(name):
+    """The model header of a named corner."""
+    process, vdd, temp, rescap = CORNERS[name]
+    return model_header(process, rescap, temp, vdd, name)
+
+
+def header(name, path):
+    """A model header for one corner, with the files signoff includes, for runs made outside it."""
+    path.write_text(corner_header(name))
     return path
 
 

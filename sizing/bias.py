@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 
-import os
 import pathlib
 import subprocess
 import sys
 
 import numpy as np
 
+from itaro.spice import model_header
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sizing"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 CORNERS = {
     "tt": ("tt", "nom", "typical", 27, 1.8),
@@ -48,32 +48,8 @@ CENTRE_STEPS = (7, 8, 9, 10)
 
 
 def corner_header(corner):
-    process, res, cap, temp, vdd = CORNERS[corner]
-    rescap = f"res_{res if res != 'nom' else 'typical'}__cap_{cap}"
-    cont = KIT / "continuous"
-    lines = [
-        f"* {corner}",
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-        f".include {cont}/parameters_fet_{process}.spice",
-        f".include {cont}/parameters_res_{res}.spice",
-        f".include {cont}/parameters_cap_{res}.spice",
-    ]
-    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {cont}/models_{name}.spice")
-    lines += [
-        f".include {KIT}/corners/{process}.spice",
-        f".include {KIT}/corners/{process}/specialized_cells.spice",
-        f".include {KIT}/rescap/{rescap}.spice",
-        f".include {KIT}/rescap/{rescap}__lin.spice",
-        ".option seed=1",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]
-    return "\n".join(lines) + "\n"
+    process, _, rescap, temp, vdd = CORNERS[corner]
+    return model_header(process, rescap, temp, vdd, corner)
 
 
 def vdd_of(corner):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -8,16 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+from itaro.spice import model_header
+
 NETLIST = Path(__file__).resolve().parent.parent / "ip" / "itaro_converter.spice"
 
 CORNERS = {
     "tt": {"label": "tt_027C_1v80", "fet": "tt", "res": "nom", "cap": "nom",
-           "rescap": "res_typical__cap_typical", "temp": 27, "vdd": 1.8},
+           "rescap": "typical", "temp": 27, "vdd": 1.8},
     "ss": {"label": "ss_n40C_1v62", "fet": "ss", "res": "high", "cap": "high",
-           "rescap": "res_high__cap_high", "temp": -40, "vdd": 1.62},
+           "rescap": "high", "temp": -40, "vdd": 1.62},
     "ff": {"label": "ff_085C_1v98", "fet": "ff", "res": "low", "cap": "low",
-           "rescap": "res_low__cap_low", "temp": 85, "vdd": 1.98},
+           "rescap": "low", "temp": 85, "vdd": 1.98},
 }
 
 ITAIL = 20e-6
@@ -53,30 +53,7 @@ LINE_MAX = 0.4e-12
 
 def header(corner):
     c = CORNERS[corner]
-    base = f"{PDK_ROOT}/sky130A/libs.tech/combined"
-    lines = [
-        f"* {c['label']}",
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-        f".include {base}/continuous/parameters_fet_{c['fet']}.spice",
-        f".include {base}/continuous/parameters_res_{c['res']}.spice",
-        f".include {base}/continuous/parameters_cap_{c['cap']}.spice",
-    ]
-    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {base}/continuous/models_{part}.spice")
-    lines += [
-        f".include {base}/corners/{c['fet']}.spice",
-        f".include {base}/corners/{c['fet']}/specialized_cells.spice",
-        f".include {base}/rescap/{c['rescap']}.spice",
-        f".include {base}/rescap/{c['rescap']}__lin.spice",
-        ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-    ]
-    return "\n".join(lines)
+    return model_header(c["fet"], c["rescap"], c["temp"], c["vdd"], c["label"])
 
 
 def mos(name, d, g, s, b, model, w, l):

@@ -6,28 +6,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+from itaro.spice import model_header
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-COMBINED = PDK / "libs.tech" / "combined"
 CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 EDGE_LIMIT_PS = 100.0
 # nmos widths tried for the driver; its l = 0.18 pfet is three times as wide
 WIDTHS = [0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0]
 
-HEADER = f"""* typical corner
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {COMBINED}/continuous/parameters_fet_tt.spice
-.include {COMBINED}/continuous/parameters_res_nom.spice
-.include {COMBINED}/continuous/parameters_cap_nom.spice
-.include {COMBINED}/continuous/models_global.spice
-.include {COMBINED}/continuous/models_fet.spice
-.include {COMBINED}/corners/tt.spice
-.include {COMBINED}/corners/tt/specialized_cells.spice
-.include {CELLS}
-.temp 27
-.param vdd=1.8
-"""
+HEADER = model_header("tt", "typical", 27, 1.8, "typical corner") + f".include {CELLS}\n"
 
 
 def mos(name, drain, gate, source, body, kind, width, length):

@@ -1,6 +1,5 @@
 """Ring core sizing from a delay table of the starved stage, made with ngspice at typical."""
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -8,26 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
+from itaro.spice import model_header
+
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # starving current density of the ring: 30 uA into the w = 4.6 input diode
 DENSITY_UA_PER_UM = 6.5
 TARGET_MHZ = 810.0
 SCALES = np.round(np.arange(0.5, 3.51, 0.1), 2)
 
-HEADER = f"""* typical corner
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {PDK}/continuous/parameters_fet_tt.spice
-.include {PDK}/continuous/parameters_res_nom.spice
-.include {PDK}/continuous/parameters_cap_nom.spice
-.include {PDK}/continuous/models_global.spice
-.include {PDK}/continuous/models_fet.spice
-.include {PDK}/corners/tt.spice
-.include {PDK}/corners/tt/specialized_cells.spice
-.temp 27
-.param vdd=1.8
-"""
+HEADER = model_header("tt", "typical", 27, 1.8, "typical corner")
 
 STAGE = """.subckt stage in out vp vn vdd vss s=1
 xps p vp vdd vdd sky130_fd_pr__pfet_01v8 w={4*s} l=0.5 ad={1.16*s} as={1.16*s} pd={8+0.58*s} ps={8+0.58*s}
