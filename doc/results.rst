@@ -7,6 +7,14 @@ loads, and the test logic as kit cells (power-down) or as its RTL in Icarus thro
 mode). Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not
 exist yet.
 
+Run S3, CI
+----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 80da27b ("One model header
+for every sizing script and block run"), which changed no netlist after run S2. Wall time 883 s,
+809 s of it in the spec check; 24 pytest cases passed; verdict SIGNOFF OPEN, every failing row on
+the pending list. Every figure in the spec check's table equals run S2's.
+
 Run S2
 ------
 

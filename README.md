@@ -42,7 +42,8 @@ nothing drawn yet) and names its run, which is recorded with all its figures in 
 | phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -73.3 dBc/Hz | -72.7 dBc/Hz, ss 1.62 V -40 C | missed |
 | model, logic bench, logic reset, flow rows | | | | not built |
 
-All figures: run S2, the whole `signoff run` of 2026-12-25 at commit d1fee0a, from the schematic.
+All figures: run S2, the whole `signoff run` of 2026-12-25 at commit d1fee0a, from the schematic;
+the CI run at commit 80da27b gave the same figures.
 The f at VREF is 798.2 MHz at typical with code 7, and the tuning curve there runs from 704.7 MHz
 at 0.4 V to 883.9 MHz at 1.4 V.
 
@@ -105,7 +106,9 @@ bench also at eight mismatch samples.
 | testmode | 549.3 |
 | phase_noise | 1.9 |
 
-CI_WALL
+CI, `.ci/run` on a fresh clone with an empty HOME at commit 80da27b on 2026-12-25, took 883 s of
+wall time on 8 cores, 809 s of it in the spec check; its verdict was SIGNOFF OPEN, with every
+figure equal to run S2.
 
 ## Layout of the repository
 
