@@ -4,6 +4,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 export PYTHONPATH := $(CURDIR)
+export NGSPICE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

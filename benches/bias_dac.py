@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 from bias import CORNERS, corner_header  # noqa: E402
+from itaro.spice import SimulationError, run  # noqa: E402
 
 WORK = ROOT / "build" / "blocks" / "bias_dac"
 TABLE = ROOT / "build" / "blocks" / "bias_dac.txt"
@@ -44,21 +44,17 @@ def diode_load(node, copy, name, model):
             f"x{name}_load_{copy} {name}_load_{copy} {name}_load_{copy} 0 0 {model}\n")
 
 
-def run(name, corner, body, control):
+def simulate(name, corner, body, control):
     WORK.mkdir(parents=True, exist_ok=True)
-    deck = WORK / f"{name}_{corner}.sp"
-    deck.write_text(f"bias dac {name}, {corner}\n" + corner_header(corner)
-                    + f".include {NETLIST}\n"
-                    + "vsupply vdd 0 {vdd}\nvhigh high 0 {vdd}\n"
-                    + "ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})\nren en_drive en 1k\n"
-                    + body + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (WORK / f"{name}_{corner}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith("error") or "failed" in line.lower()]
-    if result.returncode != 0 or bad:
-        sys.exit(f"bias_dac.py: {deck.name} failed: {bad[:3] or result.returncode}")
+    deck = (f"bias dac {name}, {corner}\n" + corner_header(corner)
+            + f".include {NETLIST}\n"
+            + "vsupply vdd 0 {vdd}\nvhigh high 0 {vdd}\n"
+            + "ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})\nren en_drive en 1k\n"
+            + body + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+    try:
+        log = run(deck, f"{name}_{corner}", WORK)
+    except SimulationError as error:
+        sys.exit(f"bias_dac.py: {error}")
     rows = {}
     for line in log.splitlines():
         words = line.split()
@@ -80,7 +76,7 @@ def code_table(corner):
                     f"meas tran ring{code} avg i(vring_c{code}) from=250n to=300n\n"
                     f"meas tran tail{code} avg i(vtail_c{code}) from=250n to=300n\n"
                     f"echo row c{code} $&ring{code} $&tail{code}\n")
-    rows = run("codes", corner, body, control)
+    rows = simulate("codes", corner, body, control)
     table = []
     for code in range(16):
         row = rows.get(f"c{code}")
@@ -125,7 +121,7 @@ def compliance():
             control += (f"let {name} = -1\n"
                         f"meas tran {name} avg i(vforce_{copy}) from={end - 30e-9:.4g} to={end:.4g}\n")
         control += f"echo row {copy} " + " ".join(f"$&{name}" for name in names) + "\n"
-    rows = run("compliance", "ss", body, control)
+    rows = simulate("compliance", "ss", body, control)
     result = []
     for code, output, copy in copies:
         row = rows.get(copy)
@@ -160,7 +156,7 @@ def line_loads(corner):
                "let dac_line = v(xdut.dac_p)\nlet start_node = v(xdut.start)\n"
                "echo row state $&dac_line $&start_node\n"
                + "".join(f"let c{k} = {probe}\necho row c{k} $&c{k}\n" for k, probe in enumerate(probes)))
-    rows = run("lines", corner, body, control)
+    rows = simulate("lines", corner, body, control)
     state = rows.get("state")
     if state is None or state[0] > CORNERS[corner][4] - 0.3 or state[1] > 0.2:
         sys.exit(f"bias_dac.py: the operating point at {corner} is not the running state")

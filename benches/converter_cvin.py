@@ -2,13 +2,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from itaro.spice import model_header
+from itaro.spice import SimulationError, model_header, run
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = Path("benches/converter_cvin.sp")
@@ -66,7 +65,7 @@ def case_name(case):
             f"{case.itail * 1e6:g}ua").replace("-", "m").replace(".", "p")
 
 
-def run_case(case, workroot, ngspice):
+def run_case(case, workroot):
     workdir = workroot / case_name(case)
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -82,20 +81,15 @@ def run_case(case, workroot, ngspice):
         f".include {NETLIST.resolve()}",
         body,
     ])
-    (workdir / "run.sp").write_text(deck)
-    run = subprocess.run([ngspice, "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (workdir / "run.log").write_text(log)
-    if run.returncode != 0:
-        return case, None, f"ngspice exited with {run.returncode} (see {workdir / 'run.log'})"
-
-    if re.search(r"^\s*error", log, flags=re.I | re.M):
-        return case, None, f"ngspice reported an error (see {workdir / 'run.log'})"
+    try:
+        log = run(deck, "run", workdir)
+    except SimulationError as error:
+        return case, None, str(error)
 
     figures = {}
     curve = []
     try:
-        for line in run.stdout.splitlines():
+        for line in log.splitlines():
             match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
             if match:
                 if match.group(1) in figures:
@@ -203,7 +197,6 @@ def report(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default="build")
-    parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()
 
@@ -212,7 +205,7 @@ def main():
     results = {}
     failures = []
     with ThreadPoolExecutor(args.jobs) as pool:
-        for case, result, error in pool.map(lambda c: run_case(c, workroot, args.ngspice),
+        for case, result, error in pool.map(lambda c: run_case(c, workroot),
                                             MAIN + RANGE + CROSSINGS):
             if error:
                 failures.append(f"{title(case)}: {error}")

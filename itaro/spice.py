@@ -99,7 +99,7 @@ def run(deck, name, directory=None):
     directory = Path(directory or workdir())
     path = directory / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
+    result = subprocess.run([os.environ.get("NGSPICE", "ngspice"), "-b", path.name], cwd=directory,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(log)

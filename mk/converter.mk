@@ -2,9 +2,9 @@
 
 
 converter-sizing:
-	$(PYTHON) sizing/converter.py --build $(BUILD) --ngspice $(NGSPICE)
+	$(PYTHON) sizing/converter.py --build $(BUILD)
 
 converter-cvin: $(BUILD)/blocks/converter_cvin.txt
 
 $(BUILD)/blocks/converter_cvin.txt: ip/itaro_converter.spice benches/converter_cvin.sp benches/converter_cvin.py
-	$(PYTHON) benches/converter_cvin.py --build $(BUILD) --ngspice $(NGSPICE)
+	$(PYTHON) benches/converter_cvin.py --build $(BUILD)

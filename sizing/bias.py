@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
-from itaro.spice import model_header
+from itaro.spice import SimulationError, model_header, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sizing"
@@ -66,17 +65,13 @@ def mos(name, d, g, s, b, model, w, l):
 def simulate(name, corner, body, control, outputs):
     """Run one deck and return the vectors that it echoes; fail on an error or an empty vector."""
     OUT.mkdir(parents=True, exist_ok=True)
-    deck = OUT / f"{name}_{corner}.sp"
     echoes = "".join(f"echo vector {out} $&{out}\n" for out in outputs)
-    deck.write_text(f"{name} sizing table, {corner}\n" + corner_header(corner) + body
-                    + ".control\nset num_threads=1\n" + control + "\n" + echoes + ".endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (OUT / f"{name}_{corner}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith("error") or "failed" in line.lower()]
-    if run.returncode != 0 or bad:
-        sys.exit(f"bias.py: {deck.name} failed: {bad[:3] or run.returncode}")
+    deck = (f"{name} sizing table, {corner}\n" + corner_header(corner) + body
+            + ".control\nset num_threads=1\n" + control + "\n" + echoes + ".endc\n.end\n")
+    try:
+        log = run(deck, f"{name}_{corner}", OUT)
+    except SimulationError as error:
+        sys.exit(f"bias.py: {error}")
     vectors = {}
     for line in log.splitlines():
         words = line.split()
@@ -86,7 +81,7 @@ def simulate(name, corner, body, control, outputs):
     for out in outputs:
         data = vectors.get(out)
         if data is None or data.size == 0 or not np.all(np.isfinite(data)):
-            sys.exit(f"bias.py: {deck.name} left {out} empty or not finite")
+            sys.exit(f"bias.py: {name}_{corner} left {out} empty or not finite")
         result.append(data)
     (OUT / f"{name}_{corner}.txt").write_text(
         "".join(f"{out} " + " ".join(f"{v:.6e}" for v in data) + "\n" for out, data in zip(outputs, result)))

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from itaro.spice import model_header
+from itaro.spice import SimulationError, model_header, run
 
 NETLIST = Path(__file__).resolve().parent.parent / "ip" / "itaro_converter.spice"
 
@@ -61,11 +60,7 @@ def mos(name, d, g, s, b, model, w, l):
             f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
 
 
-NGSPICE = "ngspice"
-
-
 def simulate(workdir, name, corner, circuit, analysis, vectors, saves=()):
-    deck = workdir / f"{name}.sp"
     data = workdir / f"{name}.dat"
     data.unlink(missing_ok=True)
     plain = [v for v in vectors if re.fullmatch(r"[vi]\([^()]*\)", v)]
@@ -83,11 +78,10 @@ def simulate(workdir, name, corner, circuit, analysis, vectors, saves=()):
         ".end",
         "",
     ])
-    deck.write_text(text)
-    run = subprocess.run([NGSPICE, "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, flags=re.I | re.M):
-        sys.exit(f"converter sizing: ngspice failed on {deck}")
+    try:
+        run(text, name, workdir)
+    except SimulationError as error:
+        sys.exit(f"converter sizing: {error}")
     if not data.exists():
         sys.exit(f"converter sizing: {data} was not written")
     table = np.loadtxt(data, ndmin=2)
@@ -258,10 +252,7 @@ def line_capacitance(workdir, netlist, node):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default="build")
-    parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args()
-    global NGSPICE
-    NGSPICE = args.ngspice
     workdir = Path(args.build) / "sizing" / "converter"
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = NETLIST.read_text()

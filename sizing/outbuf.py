@@ -2,11 +2,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from itaro.spice import model_header
+from itaro.spice import SimulationError, model_header, run
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -45,12 +44,13 @@ def edge_table(build):
             "meas tran fall trig v(out) val=1.62 fall=2 targ v(out) val=0.18 fall=2",
             "meas tran tapr trig v(tap) val=0.18 rise=2 targ v(tap) val=1.62 rise=2",
             'echo "row $&rise $&fall $&tapr"', ".endc", ".end"])
-        path = folder / f"driver_{width:g}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        match = re.search(r"^row (\S+) (\S+) (\S+)$", result.stdout, re.M)
-        if result.returncode != 0 or not match:
-            sys.exit(f"driver table: run at w = {width:g} failed, see {path}")
+        try:
+            log = run(deck, f"driver_{width:g}", folder)
+        except SimulationError as error:
+            sys.exit(f"driver table: {error}")
+        match = re.search(r"^row (\S+) (\S+) (\S+)$", log, re.M)
+        if not match:
+            sys.exit(f"driver table: the run at w = {width:g} printed no row, see {folder}")
         rise, fall, tap = (float(value) * 1e12 for value in match.groups())
         rows.append((width, rise, fall, tap))
     return rows

@@ -1,13 +1,12 @@
 """Ring core sizing from a delay table of the starved stage, made with ngspice at typical."""
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from itaro.spice import model_header
+from itaro.spice import SimulationError, model_header, run
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -55,12 +54,13 @@ echo "row $&dr $&df $&tr $&tf"
 .endc
 .end
 """
-        path = folder / f"stage_{scale:.2f}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        match = re.search(r"^row ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+)$", result.stdout, re.M)
-        if result.returncode != 0 or not match:
-            sys.exit(f"stage table: run at scale {scale:g} failed, see {path}")
+        try:
+            log = run(deck, f"stage_{scale:.2f}", folder)
+        except SimulationError as error:
+            sys.exit(f"stage table: {error}")
+        match = re.search(r"^row ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+)$", log, re.M)
+        if not match:
+            sys.exit(f"stage table: the run at scale {scale:g} printed no row, see {folder}")
         dr, df, tr, tf = (float(value) for value in match.groups())
         rows.append((scale, (dr + df) / 2, (tr + tf) / 2))
     table = np.array(rows)
