@@ -53,6 +53,7 @@ xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xpsdcl vps clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nor, 75 uA, past the knee of the delay table (sizing/ring_core.py)
+* series pmos pair at twice the stage's 1.6 um, so the stack drives like one stage switch
 xnorps nor_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
 xnorpa nor_m z nor_p vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xnorpb n d nor_m vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
@@ -61,6 +62,7 @@ xnornb n d nor_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xnorns nor_n vn vss vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
 
 * fast chain, 29 uA: its 336 ps edge spans the 203 ps separation with room (sizing/ring_core.py)
+* every stage switch at l = 0.15, pmos 1.6 and nmos 0.5 as in the delay table, about equal drive
 xf1ps f1_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xf1pw f1 n f1_p vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xf1nw f1 n f1_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -81,6 +83,7 @@ xs3nw s3 s2 s3_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xs3ns s3_n vn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * d path, 34 uA: slower than the slow mixer half at every corner, so z always arrives first
+* nand, its two stacked nfets at twice the stage's 0.5 um, its pfets in parallel at 1 um
 xdps d_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=5.28 l=0.5 ad=1.5312 as=1.5312 pd=11.14 ps=11.14
 xdpa d s3 d_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdpb d en d_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,6 +92,7 @@ xdnb d_m en d_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xdns d_n vn vss vss sky130_fd_pr__nfet_01v8 w=5.28 l=0.5 ad=1.5312 as=1.5312 pd=11.14 ps=11.14
 
 * mixer, halves weighted by ifast and islow: pmos 3.5x, nmos 9x the input current
+* switches below the stage's, so f1 and s3 see a light gate load; the weighted devices set the edges
 xmfps mf_p vpf vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmfpw z f1 mf_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfnw z f1 mf_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

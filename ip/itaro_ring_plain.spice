@@ -62,6 +62,7 @@ xdloadp vdd d vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=
 xdloadn vss d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fast chain, 29 uA: its 336 ps edge spans the 203 ps separation with room (sizing/ring_core.py)
+* every stage switch at l = 0.15, pmos 1.6 and nmos 0.5 as in the delay table, about equal drive
 xf1ps f1_p vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xf1pw f1 n f1_p vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xf1nw f1 n f1_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -90,6 +91,7 @@ xdnb d_m en d_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xdns d_n vn vss vss sky130_fd_pr__nfet_01v8 w=5.28 l=0.5 ad=1.5312 as=1.5312 pd=11.14 ps=11.14
 
 * mixer, halves weighted by ifast and islow: pmos 3.5x, nmos 9x the input current
+* switches below the stage's, so f1 and s3 see a light gate load; the weighted devices set the edges
 xmfps mf_p vpf vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmfpw z f1 mf_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfnw z f1 mf_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
