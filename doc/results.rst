@@ -7,6 +7,15 @@ loads, and the test logic as kit cells (power-down) or as its RTL in Icarus thro
 mode). Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not
 exist yet.
 
+Run S4, CI
+----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 0378a77 ("Reasons beside
+the switch, NAND and divider sizes"), after the sizing scripts and block runs moved to the
+project's one ngspice runner and comments were added beside sizes; no device changed. Wall time
+1095 s, 1015 s of it in the spec check; 24 pytest cases passed; verdict SIGNOFF OPEN. Every figure
+in the spec check's table equals run S2's.
+
 Run S3, CI
 ----------
 

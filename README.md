@@ -43,7 +43,7 @@ nothing drawn yet) and names its run, which is recorded with all its figures in 
 | model, logic bench, logic reset, flow rows | | | | not built |
 
 All figures: run S2, the whole `signoff run` of 2026-12-25 at commit d1fee0a, from the schematic;
-the CI run at commit 80da27b gave the same figures.
+the CI runs at commits 80da27b and 0378a77 gave the same figures.
 The f at VREF is 798.2 MHz at typical with code 7, and the tuning curve there runs from 704.7 MHz
 at 0.4 V to 883.9 MHz at 1.4 V.
 
@@ -106,9 +106,9 @@ bench also at eight mismatch samples.
 | testmode | 549.3 |
 | phase_noise | 1.9 |
 
-CI, `.ci/run` on a fresh clone with an empty HOME at commit 80da27b on 2026-12-25, took 883 s of
-wall time on 8 cores, 809 s of it in the spec check; its verdict was SIGNOFF OPEN, with every
-figure equal to run S2.
+CI, `.ci/run` on a fresh clone with an empty HOME at commit 0378a77 on 2026-12-25, took 1095 s of
+wall time on 8 cores, 1015 s of it in the spec check; its verdict was SIGNOFF OPEN, with every
+figure equal to run S2. An earlier CI run at commit 80da27b took 883 s.
 
 ## Layout of the repository
 
