@@ -39,7 +39,7 @@ def one(cell, ratio, folder):
     name = f"{cell}_{ratio:.2f}"
     spice.run(deck(cell, ratio, name, folder), name, folder)
     data = measure.read_table(folder / f"{name}.txt", ["n"])
-    return measure.settled_frequency(data["time"], data["n"], 0.9, 16, 0.005, start=30e-9)
+    return measure.settled_frequency(data["time"], data["n"], 0.9, 8, 0.001, start=30e-9)
 
 
 def main():

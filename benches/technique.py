@@ -19,6 +19,9 @@ def main():
     print(f"span_nor_mhz = {span_nor / 1e6:.3f}")
     print(f"span_plain_mhz = {span_plain / 1e6:.3f}")
     print(f"span_ratio = {span_nor / span_plain:.4f}")
+    # each span over its own f(VREF), since the plain ring runs about 1.6 times faster
+    print(f"relative_span_nor = {span_nor / nor[1]:.4f}")
+    print(f"relative_span_plain = {span_plain / plain[1]:.4f}")
 
 
 if __name__ == "__main__":

@@ -57,16 +57,24 @@ def frequency(time, value, level, count, start=None, stop=None):
 
 
 def settled_frequency(time, value, level, count, tolerance, start=None, stop=None):
-    """Frequency over the last count periods, which must agree within tolerance."""
+    """Frequency over the last count periods, once it has settled.
+
+    The mean period of the last count periods and that of the count periods before them must
+    agree within tolerance. A slow exponential passes a spread test on one group while still
+    drifting, but not this comparison of two groups.
+    """
+    if count < 1:
+        raise MeasureError("count must be at least one period")
     begin, period = periods(time, value, level, start, stop)
-    if period.size < count:
-        raise MeasureError(f"only {period.size} whole periods, {count} needed")
-    last = period[-count:]
-    mean = float(np.mean(last))
-    spread = float(np.max(np.abs(last - mean))) / mean
-    if spread > tolerance:
-        raise MeasureError(f"the last {count} periods differ by {spread:.2%}, more than {tolerance:.2%}")
-    return 1.0 / mean
+    if period.size < 2 * count:
+        raise MeasureError(f"only {period.size} whole periods, {2 * count} needed")
+    last = float(np.mean(period[-count:]))
+    before = float(np.mean(period[-2 * count:-count]))
+    drift = abs(last - before) / last
+    if drift > tolerance:
+        raise MeasureError(f"the last two groups of {count} periods differ by {drift:.3%}, "
+                           f"more than {tolerance:.3%}")
+    return 1.0 / last
 
 
 def settling_time(time, value, level, t0, tolerance=0.02, reference_count=8):

@@ -149,11 +149,12 @@ def band_search(vctrl=0.9, log=None, run=None):
     return best, measured
 
 
-def tuning_curve(band, levels, name, plain=False, hold_ns=25.0, first_ns=20.0, count=6, tolerance=0.005):
+def tuning_curve(band, levels, name, plain=False, hold_ns=40.0, first_ns=40.0, count=8, tolerance=0.001):
     """CKOUT frequency at each VCTRL level of one staircase transient.
 
-    Each level is held for hold_ns; its frequency is the mean of its last count periods, which
-    must agree within tolerance, or the run fails.
+    Each level is held for hold_ns. Its frequency is the mean of its last count periods, and the
+    count periods before them must agree with it within tolerance, or the run fails, so a level
+    that still lags its step gives no value.
     """
     vdd = spice.corner()["vdd"]
     starts = [0.0] + [first_ns + hold_ns * index for index in range(len(levels) - 1)]

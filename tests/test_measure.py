@@ -77,11 +77,46 @@ def test_settling_time_unsettled_fails():
         measure.settling_time(time, value, 0.9, 0.0, 0.02, 8)
 
 
+def lagging(f_start, f_end, tau, duration, step=2e-12):
+    """A sine whose frequency moves exponentially from f_start to f_end."""
+    time = np.arange(0.0, duration, step)
+    phase = f_end * time + (f_start - f_end) * tau * (1 - np.exp(-time / tau))
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_settled_frequency_of_a_steady_wave():
+    time, value = square(1.25e-9, 40e-9)
+    assert measure.settled_frequency(time, value, 0.9, 8, 0.001) == pytest.approx(800e6, rel=1e-3)
+    time, value = square(2.5e-9, 80e-9)
+    assert measure.settled_frequency(time, value, 0.9, 8, 0.001) == pytest.approx(400e6, rel=1e-3)
+
+
 def test_settled_frequency_rejects_drift():
     time = np.linspace(0, 40e-9, 40001)
     value = 0.9 + 0.9 * np.sin(2 * np.pi * (0.5e9 * time + 0.5 * 1e17 * time**2))
     with pytest.raises(MeasureError):
         measure.settled_frequency(time, value, 0.9, 8, 0.005)
+
+
+def test_settled_frequency_rejects_a_slow_lag():
+    # a 50 mV step's 10 MHz with a 45 ns lag, still 0.5% short at 40 ns: its last six periods
+    # agree within 0.5%, so one group alone would pass it
+    time, value = lagging(790e6, 800e6, 45e-9, 40e-9)
+    begin, period = measure.periods(time, value, 0.9)
+    assert np.ptp(period[-6:]) / np.mean(period[-6:]) < 0.005
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, value, 0.9, 8, 0.001)
+
+
+def test_settled_frequency_accepts_a_fast_lag():
+    time, value = lagging(700e6, 800e6, 2e-9, 40e-9)
+    assert measure.settled_frequency(time, value, 0.9, 8, 0.001) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_settled_frequency_too_few_periods_fails():
+    time, value = square(1.25e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, value, 0.9, 8, 0.001)
 
 
 def test_kvco_picks_largest_step_in_both_orders():
