@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, and found faults are kept here with the test or
 run that covers each. Findings R1 to R9 and M1 to M6 come from that review. Findings C1 and C2
 came later from a second reading of the plan, and D1 to D3 from the first simulations of the
-blocks. A covering run marked "not built" does not exist yet and stands in the pending list.
+blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
+single blocks at one corner (schematic figures). A covering run marked "not built" does not exist yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -162,4 +163,67 @@ blocks. A covering run marked "not built" does not exist yet and stands in the p
      - Output buffer pfets at L = 0.18 (1.4 nA/um); the ring core's switches never see the supply
        in power-down.
      - powerdown
+     - yes
+   * - F1
+     - One band code over ss, 1.62 V, -40 C against ff, 1.98 V, 85 C: the PTAT reference moves 2.48
+       times (1.54 from its law, 1.28 from the supply, 1.26 from the resistor corner), the ring adds
+       1.5, and code 15 gives only 604 MHz at ss.
+     - serious
+     - Open.
+     - band map at five corners, function and tuning at every corner
+     - yes
+   * - F2
+     - ff, 1.98 V, 85 C, code 0: Kvco of 526.8 MHz/V. The converter drives C to 0.97 at 1.4 V,
+       where the ring's f(C) is steep (1870 MHz per unit of C), and its steering width follows
+       ITAIL through a fixed resistor.
+     - serious
+     - Open.
+     - kvco at ff, converter C(VIN) run over codes
+     - yes
+   * - F3
+     - 60 mismatch seeds at tt: the converter's end current, a fold source less the pair current,
+       is 0.81 uA with a sigma of 1.1 uA, clips to zero in 19 seeds, and settles a 50 mV step in
+       53.5 ns where it does not clip.
+     - serious
+     - Open.
+     - converter C(VIN) over 30 seeds, tuning and kvco mismatch rows
+     - yes
+   * - F4
+     - 3 fF more on each of z, d, f1 and s1 to s3 drop the ring from 812 to 522 MHz at code 8, tt,
+       against wire estimates of 0.3 to 2 fF.
+     - serious
+     - Open.
+     - every row on the extracted core
+     - not built
+   * - F5
+     - ff at 1.62 V runs faster than ff at 1.98 V at low current (652 against 568 MHz at
+       18.5 uA), and C(1.4 V) is only 0.89 there because the native input device leaves
+       saturation.
+     - minor
+     - Open.
+     - crossing runs of each block
+     - not built
+   * - F6
+     - A tuning level passed once its last six periods agreed within 0.5%, which a 40 to 50 ns
+       exponential does while still several percent off.
+     - minor
+     - Each level is held 40 ns, and the mean of its last eight periods must agree with that of
+       the eight before within 0.1%, or the level gives no value.
+     - tuning, pytest case of a 45 ns lag
+     - yes
+   * - F7
+     - The technique row compares absolute spans, 0.30, where the relative spans (span over
+       f(VREF)) compare as 0.47.
+     - minor
+     - The row keeps the absolute spans of the same cells, as the specification states. The
+       technique bench also prints both relative spans for the datasheet.
+     - technique
+     - yes
+   * - F8
+     - The phase-noise estimate fed the stage from a noiseless 30 uA. IRING's own 25.5 pA/sqrt(Hz)
+       at 1 MHz gives about -71 dBc/Hz alone.
+     - minor
+     - The estimate adds the bias chain's noise, through the ring's measured sensitivity to its
+       current, and says that the converter, VCTRL source and supply are left out.
+     - phase_noise
      - yes

@@ -9,3 +9,12 @@ band-map: logic-cosim
 
 ring-fc:
 	PYTHONPATH=. $(PYTHON) benches/ring_fc.py --build $(BUILD)
+
+# tuning and kvco over 30 mismatch samples at typical, outside CI
+MISMATCH_SAMPLES ?= 30
+
+.PHONY: mismatch-tuning
+
+mismatch-tuning: logic
+	$(SIGNOFF) sim signoff/itaro.toml tuning --corner tt_027C_1v80 --samples $(MISMATCH_SAMPLES) \
+	  --out $(BUILD)/mismatch_tuning
