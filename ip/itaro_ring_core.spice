@@ -111,46 +111,4 @@ xcls3 s3 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xcld d clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclz z clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cwenb enb vss 1f
-cwend end vss 1f
-cwswb swb vss 2f
-cwsws sws vss 0.2f
-cwsw sw vss 3f
-cwclps clps vss 0.2f
-cwclamp clamp vss 3f
-cwclampb clampb vss 2f
-cwvn vn vss 10f
-cwvt vt vss 1f
-cwvp vp vss 10f
-cwvpf vpf vss 5f
-cwvps vps vss 5f
-cwvtf vtf vss 1f
-cwvts vts vss 1f
-cwvnf vnf vss 5f
-cwvns vns vss 5f
-cwnor_p nor_p vss 0.5f
-cwnor_n nor_n vss 0.5f
-cwz z vss 2f
-cwd d vss 1.5f
-cwf1 f1 vss 1.5f
-cws1 s1 vss 1f
-cws2 s2 vss 1f
-cws3 s3 vss 2f
-cwd_p d_p vss 0.3f
-cwd_m d_m vss 0.2f
-cwd_n d_n vss 0.3f
-cwnor_m nor_m vss 0.2f
-cwf1_p f1_p vss 0.3f
-cwf1_n f1_n vss 0.3f
-cws1_p s1_p vss 0.3f
-cws1_n s1_n vss 0.3f
-cws2_p s2_p vss 0.3f
-cws2_n s2_n vss 0.3f
-cws3_p s3_p vss 0.3f
-cws3_n s3_n vss 0.3f
-cwmf_p mf_p vss 0.3f
-cwmf_n mf_n vss 0.3f
-cwms_p ms_p vss 0.3f
-cwms_n ms_n vss 0.3f
 .ends
