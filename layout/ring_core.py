@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+"""Layout of itaro_ring_core and itaro_ring_plain: pmos devices in one row under the supply rail,
+nmos devices in a mirrored row over the ground rail, and a channel of met2 tracks between them."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li1": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "met1_text": (68, 5), "met2_text": (69, 5),
+}
+
+# finger counts, every other device is one finger
+FINGERS = {
+    "xnd": 4, "xnt": 2, "xpd": 2, "xnfd": 2, "xnft": 2, "xpfd": 2, "xnsd": 2, "xnst": 2, "xpsd": 2,
+    "xf1ps": 4, "xf1ns": 4, "xs1ps": 4, "xs1ns": 4, "xs2ps": 4, "xs2ns": 4,
+    "xs3ps": 4, "xs3ns": 4, "xdps": 4, "xdns": 4, "xnorps": 6, "xnorns": 6,
+    "xmfps": 8, "xmsps": 8, "xmfns": 8, "xmsns": 8,
+}
+
+# starving slots of every stage tile, besides its two end dummies
+SLOTS = 6
+
+# the row, left to right, after the bias and power-down devices
+STAGES = ["s2", "s1", "nor", "f1", "mixer", "s3", "d"]
+TILES = set(STAGES) - {"mixer"}
+
+# mixer starving pairs left of z, s for the slow half and f for the fast half; the right side is
+# their mirror image with the halves swapped
+MIXER_SIDE = "sffs"
+
+BIAS_ORDER = {
+    "p": ["xe1p", "xe2p", "xs1p", "xs2p", "xs3p", "xc1p", "xc2p", "xc3p",
+          "xndcl", "xpdcl", "xpd", "xnfdcl", "xpfdcl", "xpfd", "xnsdcl", "xpsdcl", "xpsd"],
+    "n": ["xe1n", "xe2n", "xs1n", "xs2n", "xs3n", "xc1n", "xc2n", "xc3n",
+          "xnd", "xndsw", "xnt", "xntsw", "xnfd", "xnfdsw", "xnft", "xnftsw",
+          "xnsd", "xnsdsw", "xnst", "xnstsw"],
+}
+
+# channel tracks from the pmos side down, nets on one track never overlap
+TRACKS = [
+    ["clps", "s2_p", "s1_p", "nor_p", "f1_p", "ms_p", "s3_p", "d_p"], ["swb", "nor_m", "mf_p"],
+    ["enb"], ["clampb"], ["vp"], ["vpf"], ["vps"], ["en"], ["clamp"], ["end"],
+    ["n"], ["z"], ["s1", "s3"], ["s2"], ["f1"], ["d"], ["vn"], ["vns"],
+    ["vt", "vtf", "vts"], ["iring", "ifast", "islow"], ["sw"], ["vnf"],
+    ["sws", "mf_n"], ["s2_n", "s1_n", "nor_n", "f1_n", "ms_n", "s3_n", "d_m"], ["d_n"],
+]
+
+GRID = 0.005
+SD = 0.29
+CUT = 0.17
+GAP = 1.4
+HEAD = 0.35
+BAR = (0.35, 0.62)
+PITCH = 0.46
+SUPPLY = {"p": "vdd", "n": "vss"}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def read_netlist(path):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    ports, devices = None, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0].lower() == "x":
+            values = dict(word.split("=") for word in words[6:])
+            devices[words[0].lower()] = {
+                "d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
+                "w": float(values["w"]), "l": float(values["l"])}
+    return ports, devices
+
+
+class Island:
+    """Gates side by side on one diffusion, with one more diffusion net than gates. Each gate net
+    other than the supply gets a bar and a contact head beside the island."""
+
+    def __init__(self, kind, w, l, diffs, gates, heads=None, lvt=False):
+        self.kind, self.w, self.l, self.diffs, self.gates, self.lvt = kind, w, l, diffs, gates, lvt
+        nets = [net for net in dict.fromkeys(gates) if net != SUPPLY[kind]]
+        sides = ["right"] if len(nets) == 1 else ["left", "right"]
+        self.heads = heads or {net: ("inner", side) for net, side in zip(nets, sides)}
+
+    @property
+    def width(self):
+        return snap(len(self.diffs) * SD + len(self.gates) * self.l)
+
+    def mirrored(self, swap):
+        flip = {"left": "right", "right": "left"}
+        heads = {swap.get(net, net): (level, flip[side]) for net, (level, side) in self.heads.items()}
+        return Island(self.kind, self.w, self.l, [swap.get(net, net) for net in self.diffs[::-1]],
+                      [swap.get(net, net) for net in self.gates[::-1]], heads, self.lvt)
+
+
+def finger_width(name, device):
+    fingers = FINGERS.get(name, 1)
+    width = snap(device["w"] / fingers)
+    if abs(width * fingers - device["w"]) > 0.005 * device["w"]:
+        sys.exit(f"{name}: {fingers} fingers cannot make w = {device['w']}")
+    if width < 0.42:
+        sys.exit(f"{name}: a finger of {width} um is below the kit's narrowest model")
+    return width
+
+
+def device_island(devices, name):
+    device = devices[name]
+    fingers = FINGERS.get(name, 1)
+    kind = "p" if "pfet" in device["model"] else "n"
+    if device["b"] != SUPPLY[kind]:
+        sys.exit(f"{name}: body on {device['b']}")
+    if fingers == 1:
+        diffs = [device["d"], device["s"]]
+    else:
+        diffs = [device["s"] if index % 2 == 0 else device["d"] for index in range(fingers + 1)]
+    return Island(kind, finger_width(name, device), device["l"], diffs, [device["g"]] * fingers,
+                  lvt="lvt" in device["model"])
+
+
+def starving_island(devices, name):
+    """The used slots sit in the middle of the tile with their sources outside, so every unused
+    slot and end dummy has drain, gate and source on the supply."""
+    island = device_island(devices, name)
+    fingers = len(island.gates)
+    supply = SUPPLY[island.kind]
+    if fingers % 2 or fingers > SLOTS or island.diffs[0] != supply:
+        sys.exit(f"{name}: {fingers} fingers do not fit {SLOTS} slots with sources outside")
+    left = 1 + (SLOTS - fingers) // 2
+    right = 2 + SLOTS - fingers - left
+    island.diffs = [supply] * left + island.diffs + [supply] * right
+    island.gates = [supply] * left + island.gates + [supply] * right
+    return island
+
+
+def pair_island(kind, first, second, diffs):
+    return Island(kind, first["w"], first["l"], diffs, [first["g"], second["g"]])
+
+
+def tile_islands(devices, stage, plain):
+    """Starving, switch and clamp slots of one stage tile, pmos and nmos."""
+    prefix = "x" + stage
+    pmos = [starving_island(devices, prefix + "ps")]
+    nmos = [starving_island(devices, prefix + "ns")]
+    if stage == "nor" and not plain:
+        a, b = devices["xnorpa"], devices["xnorpb"]
+        pmos.append(pair_island("p", a, b, [a["s"], a["d"], b["d"]]))
+        a, b = devices["xnorna"], devices["xnornb"]
+        nmos.append(pair_island("n", a, b, [a["s"], a["d"], b["s"]]))
+    elif stage == "nor":
+        pmos.append(device_island(devices, "xnorpa"))
+        nmos.append(device_island(devices, "xnorna"))
+    elif stage == "d":
+        a, b = devices["xdpa"], devices["xdpb"]
+        pmos.append(pair_island("p", a, b, [a["s"], a["d"], b["s"]]))
+        a, b = devices["xdna"], devices["xdnb"]
+        nmos.append(pair_island("n", a, b, [a["d"], a["s"], b["s"]]))
+    else:
+        pmos.append(device_island(devices, prefix + "pw"))
+        nmos.append(device_island(devices, prefix + "nw"))
+    nmos.append(device_island(devices, {"nor": "xcln", "d": "xcld"}.get(stage, "xcl" + stage)))
+    return pmos, nmos
+
+
+def mixer_islands(devices, kind):
+    """Both halves' starving pairs interleaved common-centroid, switches mirrored about z."""
+    letter = kind
+    slow_name, fast_name = f"xms{letter}s", f"xmf{letter}s"
+    slow, fast = devices[slow_name], devices[fast_name]
+    supply = SUPPLY[kind]
+    w = finger_width(slow_name, slow)
+    if finger_width(fast_name, fast) != w or slow["l"] != fast["l"]:
+        sys.exit("mixer halves differ in finger size")
+    if 4 * len(MIXER_SIDE) != FINGERS[slow_name] + FINGERS[fast_name]:
+        sys.exit("the mixer side pattern does not hold the fingers of both halves")
+    diffs, gates = [supply, supply], [supply]
+    for half in MIXER_SIDE:
+        device = slow if half == "s" else fast
+        diffs += [device["d"], supply]
+        gates += [device["g"], device["g"]]
+    # gates of the two halves alternate, so one half's bar runs inside and the other's outside
+    heads = {slow["g"]: ("inner", "left"), fast["g"]: ("outer", "right")}
+    left = Island(kind, w, slow["l"], diffs, gates, heads)
+    right = left.mirrored({slow["g"]: fast["g"], fast["g"]: slow["g"],
+                           slow["d"]: fast["d"], fast["d"]: slow["d"]})
+    a, b = devices[f"xms{letter}w"], devices[f"xmf{letter}w"]
+    switch = pair_island(kind, a, b, [a["s"], a["d"], b["s"]])
+    if a["d"] != b["d"] or a["w"] != b["w"] or a["l"] != b["l"]:
+        sys.exit("mixer switches are not a mirrored pair")
+    islands = [left, switch, right]
+    if kind == "n":
+        islands.append(device_island(devices, "xclz"))
+    return islands
+
+
+class Layout:
+    def __init__(self, name, height):
+        self.cell = gdstk.Cell(name)
+        self.stubs = []
+        self.origin = {"p": 0.0, "n": 0.0}
+        self.left, self.right = 1e9, -1e9
+        self.outer = snap(height + BAR[1] + 0.3)
+
+    def rect(self, layer, x1, y1, x2, y2, kind=None):
+        if kind:
+            y1, y2 = self.y(y1, kind), self.y(y2, kind)
+        self.cell.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))),
+                                      (snap(max(x1, x2)), snap(max(y1, y2))), *LAYERS[layer]))
+
+    def y(self, y, kind):
+        return self.origin["p"] + y if kind == "p" else self.origin["n"] - y
+
+    def cut(self, layer, x, y, kind=None):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2, kind)
+
+    def poly_contact(self, x, y, kind, to_met1):
+        self.cut("licon", x, y, kind)
+        self.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185, kind)
+        self.rect("li1", x - 0.085, y - 0.17, x + 0.085, y + 0.17, kind)
+        if to_met1:
+            self.cut("mcon", x, y, kind)
+
+    def stub(self, net, x, y, kind):
+        self.stubs.append((net, x, self.y(y, kind), kind))
+
+    def island(self, x0, island):
+        kind, w, l = island.kind, island.w, island.l
+        supply = SUPPLY[kind]
+        step = SD + l
+        x1 = x0 + island.width
+        self.rect("diff", x0, 0, x1, w, kind)
+        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, -0.125, x1 + 0.125, w + 0.125, kind)
+        if island.lvt:
+            self.rect("lvtn", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18, kind)
+
+        # source and drain strips
+        count = int((w - 0.29) / 0.34 + 1e-6) + 1
+        span = (count - 1) * 0.34 + CUT
+        bottom = snap((w - span) / 2)
+        for index, net in enumerate(island.diffs):
+            xc = x0 + index * step + SD / 2
+            for row in range(count):
+                self.cut("licon", xc, bottom + CUT / 2 + row * 0.34, kind)
+            if net == supply:
+                self.rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, self.outer + 0.2, kind)
+                continue
+            self.rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, bottom + span + 0.08, kind)
+            mcons = int((span + 0.16 - CUT) / 0.36 + 1e-6) + 1
+            first = snap(w / 2 - (mcons - 1) * 0.18)
+            for row in range(mcons):
+                self.cut("mcon", xc, first + row * 0.36, kind)
+            self.stub(net, xc, first + (mcons - 1) * 0.36 + CUT / 2 + 0.06, kind)
+
+        # gates, each net with a bar to its head beside the island
+        centres = [x0 + SD + index * step + l / 2 for index in range(len(island.gates))]
+        for net, xc in zip(island.gates, centres):
+            level = "outer" if net == supply else island.heads[net][0]
+            low = -BAR[1] if level == "inner" else -0.13
+            high = w + BAR[1] if level == "outer" else w + 0.13
+            self.rect("poly", xc - l / 2, low, xc + l / 2, high, kind)
+        for net, (level, side) in island.heads.items():
+            xs = [xc for gate, xc in zip(island.gates, centres) if gate == net]
+            hx = x0 - HEAD if side == "left" else x1 + HEAD
+            y1, y2 = (-BAR[1], -BAR[0]) if level == "inner" else (w + BAR[0], w + BAR[1])
+            self.rect("poly", min(min(xs) - l / 2, hx - 0.165), y1,
+                      max(max(xs) + l / 2, hx + 0.165), y2, kind)
+            self.poly_contact(hx, (y1 + y2) / 2, kind, True)
+            self.stub(net, hx, (y1 + y2) / 2 + 0.145, kind)
+
+        # dummy gates tied outward to the supply
+        run = []
+        for net, xc in zip(island.gates + [None], centres + [None]):
+            if net == supply:
+                run.append(xc)
+                continue
+            if run:
+                if l < 0.33:
+                    sys.exit("a dummy gate under 0.33 um has no room for its contact")
+                self.rect("poly", run[0] - l / 2, w + BAR[0], run[-1] + l / 2, w + BAR[1], kind)
+                for xd in run:
+                    self.poly_contact(xd, w + (BAR[0] + BAR[1]) / 2, kind, False)
+                    self.rect("li1", xd - 0.085, w + BAR[0], xd + 0.085, self.outer + 0.2, kind)
+                run = []
+
+        self.left = min(self.left, x0 - HEAD - 0.185)
+        self.right = max(self.right, x1 + HEAD + 0.185)
+        return x1
+
+    def ring(self, kind, tracks_bottom=None):
+        """Tap ring around one row, its outer side under the supply rail."""
+        x1, x2 = self.left - 0.5, self.right + 0.5
+        y_in, y_out = -1.0, self.outer
+        tap = 0.41
+        edges = [(x1 - tap, y_in - tap, x2 + tap, y_in), (x1 - tap, y_out, x2 + tap, y_out + tap),
+                 (x1 - tap, y_in, x1, y_out), (x2, y_in, x2 + tap, y_out)]
+        implant = "nsdm" if kind == "p" else "psdm"
+        for ex1, ey1, ex2, ey2 in edges:
+            self.rect("tap", ex1, ey1, ex2, ey2, kind)
+            self.rect("li1", ex1, ey1, ex2, ey2, kind)
+            self.rect(implant, ex1 - 0.125, ey1 - 0.125, ex2 + 0.125, ey2 + 0.125, kind)
+            horizontal = ex2 - ex1 > ey2 - ey1
+            length = (ex2 - ex1) if horizontal else (ey2 - ey1)
+            count = int((length - 1.2 - CUT) / 0.34) + 1
+            start = ((ex1 if horizontal else ey1) + length / 2) - (count - 1) * 0.17
+            for index in range(count):
+                along = snap(start + index * 0.34)
+                if horizontal:
+                    self.cut("licon", along, (ey1 + ey2) / 2, kind)
+                else:
+                    self.cut("licon", (ex1 + ex2) / 2, along, kind)
+        rail = edges[1]
+        self.rect("met1", rail[0], rail[1], rail[2], rail[3] + 0.4, kind)
+        count = int((rail[2] - rail[0] - 1.2 - CUT) / 0.36) + 1
+        start = (rail[0] + rail[2]) / 2 - (count - 1) * 0.18
+        for index in range(count):
+            self.cut("mcon", snap(start + index * 0.36), (rail[1] + rail[3]) / 2, kind)
+        if kind == "p":
+            self.rect("nwell", x1 - tap - 0.28, y_in - tap - 0.28, x2 + tap + 0.28,
+                      y_out + tap + 0.28, kind)
+        label_y = self.y((rail[1] + rail[3] + 0.4) / 2, kind)
+        self.cell.add(gdstk.Label(SUPPLY[kind], ((x1 + x2) / 2, label_y), layer=68, texttype=5))
+        return y_in - tap - (0.28 if kind == "p" else 0)
+
+    def channel(self, ports):
+        """Each stub runs on met1 to its net's met2 track, with a via where they meet. Stubs of
+        one net closer than a via pitch share one via and a met1 pad."""
+        track_of = {net: index for index, nets in enumerate(TRACKS) for net in nets}
+        missing = sorted({net for net, _, _, _ in self.stubs} - set(track_of))
+        if missing:
+            sys.exit(f"nets without a track: {' '.join(missing)}")
+        track_y = {net: self.first_track - track_of[net] * PITCH for net in track_of}
+        self.metal, spans = [], {}
+        for net in sorted({stub[0] for stub in self.stubs}):
+            ty = track_y[net]
+            stubs = sorted((x, y) for name, x, y, _ in self.stubs if name == net)
+            clusters = []
+            for x, y in stubs:
+                self.metal.append((net, x - 0.115, min(y, ty), x + 0.115, max(y, ty)))
+                if clusters and x - clusters[-1][0] < 0.6:
+                    clusters[-1].append(x)
+                else:
+                    clusters.append([x])
+            for cluster in clusters:
+                self.metal.append((net, cluster[0] - 0.13, ty - 0.16, cluster[-1] + 0.13, ty + 0.16))
+                self.rect("via", cluster[0] - 0.075, ty - 0.075, cluster[0] + 0.075, ty + 0.075)
+            low, high = stubs[0][0], stubs[-1][0]
+            spans[net] = (low, high)
+            self.rect("met2", low - 0.16, ty - 0.13, high + 0.16, ty + 0.13)
+            if net in ports:
+                self.cell.add(gdstk.Label(net, (low, ty), layer=69, texttype=5))
+        for _, x1, y1, x2, y2 in self.metal:
+            self.rect("met1", x1, y1, x2, y2)
+        return spans
+
+    def check(self, spans):
+        """Nets sharing a track must not overlap, and channel met1 of two nets must keep its
+        spacing."""
+        faults = []
+        for nets in TRACKS:
+            placed = sorted((spans[net][0], spans[net][1], net) for net in nets if net in spans)
+            for (_, high, net), (low, _, other) in zip(placed, placed[1:]):
+                if low - high < 0.32 + 0.14:
+                    faults.append(f"tracks of {net} and {other} overlap")
+        metal = sorted(self.metal, key=lambda item: item[1])
+        for index, (net, x1, y1, x2, y2) in enumerate(metal):
+            for other, u1, v1, u2, v2 in metal[index + 1:]:
+                if u1 >= x2 + 0.14:
+                    break
+                if other != net and v1 < y2 + 0.14 and y1 < v2 + 0.14:
+                    faults.append(f"met1 of {net} and {other} too close at x = {x1:.3f}")
+        return faults
+
+
+def draw(cell_name, netlist, plain):
+    ports, devices = read_netlist(netlist)
+    groups = [("bias", [device_island(devices, name) for name in BIAS_ORDER[kind]])
+              for kind in "pn"]
+    rows = {"p": [("bias", groups[0][1])], "n": [("bias", groups[1][1])]}
+    for stage in STAGES:
+        if stage == "mixer":
+            for kind in "pn":
+                rows[kind].append(("mixer", mixer_islands(devices, kind)))
+        else:
+            pmos, nmos = tile_islands(devices, stage, plain)
+            rows["p"].append((stage, pmos))
+            rows["n"].append((stage, nmos))
+    if plain:
+        # the nor's d input, kept as a load, sits beside the nand that drives it
+        for kind in "pn":
+            rows[kind].append(("load", [device_island(devices, f"xdload{kind}")]))
+    height = max(island.w for kind in "pn" for _, group in rows[kind] for island in group)
+    layout = Layout(cell_name, height)
+
+    # every stage tile has the same slots, so stage tiles share one outline
+    slot = [max(group[index].width for kind in "pn" for name, group in rows[kind]
+                if name in TILES and len(group) > index) for index in range(3)]
+    layout.first_track = -1.41 - 0.28 - 0.6
+    layout.origin["n"] = snap(layout.first_track - (len(TRACKS) - 1) * PITCH - 0.6 - 1.41)
+    x = 0.0
+    for index, (name, _) in enumerate(rows["p"]):
+        ends = []
+        for kind in "pn":
+            position = x
+            for number, island in enumerate(rows[kind][index][1]):
+                if name in TILES:
+                    position = x + sum(slot[:number]) + number * GAP
+                position = layout.island(snap(position), island) + GAP
+            ends.append(position)
+        x = x + sum(slot) + 3 * GAP if name in TILES else max(ends)
+    for kind in "pn":
+        layout.ring(kind)
+    faults = layout.check(layout.channel(ports))
+    return layout, faults
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    status = 0
+    for cell_name, plain in (("itaro_ring_core", False), ("itaro_ring_plain", True)):
+        layout, faults = draw(cell_name, ROOT / "ip" / f"{cell_name}.spice", plain)
+        for fault in faults:
+            print(f"{cell_name}: {fault}", file=sys.stderr)
+            status = 1
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(layout.cell)
+        library.write_gds(out / f"{cell_name}.gds")
+        box = layout.cell.bounding_box()
+        print(f"{cell_name}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
