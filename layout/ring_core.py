@@ -20,7 +20,7 @@ LAYERS = {
 # finger counts, every other device is one finger
 FINGERS = {
     "xnd": 4, "xnt": 2, "xpd": 2, "xnfd": 2, "xnft": 2, "xpfd": 2, "xnsd": 2, "xnst": 2, "xpsd": 2,
-    "xf1ps": 4, "xf1ns": 4, "xs1ps": 4, "xs1ns": 4, "xs2ps": 4, "xs2ns": 4,
+    "xf1ps": 4, "xf1ns": 4, "xs1ps": 6, "xs1ns": 6, "xs2ps": 6, "xs2ns": 6,
     "xs3ps": 4, "xs3ns": 4, "xdps": 4, "xdns": 4, "xnorps": 6, "xnorns": 6,
     "xmfps": 8, "xmsps": 8, "xmfns": 8, "xmsns": 8,
 }
@@ -29,12 +29,16 @@ FINGERS = {
 SLOTS = 6
 
 # the row, left to right, after the bias and power-down devices
-STAGES = ["s2", "s1", "nor", "f1", "mixer", "s3", "d"]
+STAGES = ["f1", "mixer", "nor", "s1", "s2", "s3", "d"]
 TILES = set(STAGES) - {"mixer"}
 
 # mixer starving pairs left of z, s for the slow half and f for the fast half; the right side is
 # their mirror image with the halves swapped
 MIXER_SIDE = "sffs"
+
+# the nmos bias row starts this much to the right, so that no pmos stub meets an nmos stub of
+# another net whose track order would make them cross
+BIAS_SHIFT = 0.2
 
 BIAS_ORDER = {
     "p": ["xe1p", "xe2p", "xs1p", "xs2p", "xs3p", "xc1p", "xc2p", "xc3p",
@@ -44,22 +48,32 @@ BIAS_ORDER = {
           "xnsd", "xnsdsw", "xnst", "xnstsw"],
 }
 
-# channel tracks from the pmos side down, nets on one track never overlap
+# met2 tracks over each row, from its inner edge outward, for nets of one row; a net that is also
+# in the channel reaches it through one of its stubs
+ROW_TRACKS = {
+    "p": [["vp"], ["vpf"], ["vps"], ["clps", "s2_p", "s1_p", "nor_p", "f1_p", "ms_p", "s3_p", "d_p"],
+          ["nor_m", "mf_p"], ["en"]],
+    "n": [["vn"], ["vnf"], ["vns"], ["clamp"],
+          ["sws", "s2_n", "s1_n", "nor_n", "f1_n", "ms_n", "s3_n", "d_m"],
+          ["vt", "vtf", "vts", "mf_n", "d_n"], ["iring", "ifast", "islow"]],
+}
+
+# met2 tracks of the channel, from the pmos side down, over the inner edges of both tap rings;
+# ring nodes that run side by side get an empty track between them
 TRACKS = [
-    ["clps", "s2_p", "s1_p", "nor_p", "f1_p", "ms_p", "s3_p", "d_p"], ["swb", "nor_m", "mf_p"],
-    ["enb"], ["clampb"], ["vp"], ["vpf"], ["vps"], ["en"], ["clamp"], ["end"],
-    ["n"], ["z"], ["s1", "s3"], ["s2"], ["f1"], ["d"], ["vn"], ["vns"],
-    ["vt", "vtf", "vts"], ["iring", "ifast", "islow"], ["sw"], ["vnf"],
-    ["sws", "mf_n"], ["s2_n", "s1_n", "nor_n", "f1_n", "ms_n", "s3_n", "d_m"], ["d_n"],
+    ["enb", "clamp", "vp", "vpf", "vps", "f1", "d"], ["end", "vn", "vns"],
+    ["en", "clampb", "n", "s2"], ["swb", "vnf"], ["sw", "s3"], [], ["z", "s1"],
 ]
 
 GRID = 0.005
 SD = 0.29
 CUT = 0.17
 GAP = 1.4
+NARROW_GAP = 0.65
 HEAD = 0.35
 BAR = (0.35, 0.62)
 PITCH = 0.46
+ROW_PITCH = 0.46
 SUPPLY = {"p": "vdd", "n": "vss"}
 
 
@@ -232,8 +246,8 @@ class Layout:
         if to_met1:
             self.cut("mcon", x, y, kind)
 
-    def stub(self, net, x, y, kind):
-        self.stubs.append((net, x, self.y(y, kind), kind))
+    def stub(self, net, x, y_in, y_out, kind):
+        self.stubs.append((net, x, y_in, y_out, kind))
 
     def island(self, x0, island):
         kind, w, l = island.kind, island.w, island.l
@@ -261,7 +275,8 @@ class Layout:
             first = snap(w / 2 - (mcons - 1) * 0.18)
             for row in range(mcons):
                 self.cut("mcon", xc, first + row * 0.36, kind)
-            self.stub(net, xc, first + (mcons - 1) * 0.36 + CUT / 2 + 0.06, kind)
+            self.stub(net, xc, first - CUT / 2 - 0.06, first + (mcons - 1) * 0.36 + CUT / 2 + 0.06,
+                      kind)
 
         # gates, each net with a bar to its head beside the island
         centres = [x0 + SD + index * step + l / 2 for index in range(len(island.gates))]
@@ -277,7 +292,7 @@ class Layout:
             self.rect("poly", min(min(xs) - l / 2, hx - 0.165), y1,
                       max(max(xs) + l / 2, hx + 0.165), y2, kind)
             self.poly_contact(hx, (y1 + y2) / 2, kind, True)
-            self.stub(net, hx, (y1 + y2) / 2 + 0.145, kind)
+            self.stub(net, hx, (y1 + y2) / 2 - 0.145, (y1 + y2) / 2 + 0.145, kind)
 
         # dummy gates tied outward to the supply
         run = []
@@ -333,54 +348,97 @@ class Layout:
         self.cell.add(gdstk.Label(SUPPLY[kind], ((x1 + x2) / 2, label_y), layer=68, texttype=5))
         return y_in - tap - (0.28 if kind == "p" else 0)
 
-    def channel(self, ports):
-        """Each stub runs on met1 to its net's met2 track, with a via where they meet. Stubs of
-        one net closer than a via pitch share one via and a met1 pad."""
-        track_of = {net: index for index, nets in enumerate(TRACKS) for net in nets}
-        missing = sorted({net for net, _, _, _ in self.stubs} - set(track_of))
-        if missing:
-            sys.exit(f"nets without a track: {' '.join(missing)}")
-        track_y = {net: self.first_track - track_of[net] * PITCH for net in track_of}
-        self.metal, spans = [], {}
+    def via(self, net, xs, y):
+        """A met2 track across the stubs, with one via for stubs closer than a via pitch under a
+        met1 pad across them."""
+        clusters = []
+        for x in sorted(xs):
+            if clusters and x - clusters[-1][-1] < 0.6:
+                clusters[-1].append(x)
+            else:
+                clusters.append([x])
+        for cluster in clusters:
+            x = cluster[0]
+            self.metal.append((net, x - 0.13, y - 0.16, cluster[-1] + 0.13, y + 0.16))
+            self.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            self.rect("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.rect("met2", min(xs) - 0.16, y - 0.07, max(xs) + 0.16, y + 0.07)
+        return min(xs), max(xs)
+
+    def route(self, ports):
+        """Stubs run on met1 to their net's track over their own row, or else to its track in the
+        channel, with a via where they meet. Where a net with a track over one row has stubs in
+        the other, each group of those is joined in the channel to its nearest stub in the first
+        row."""
+        channel = {net: self.first_track - index * PITCH
+                   for index, nets in enumerate(TRACKS) for net in nets}
+        over = {(net, kind): self.row_track + index * ROW_PITCH
+                for kind in "pn" for index, nets in enumerate(ROW_TRACKS[kind]) for net in nets}
+        self.metal, self.down, spans = [], [], {}
         for net in sorted({stub[0] for stub in self.stubs}):
-            ty = track_y[net]
-            stubs = sorted((x, y) for name, x, y, _ in self.stubs if name == net)
-            clusters = []
-            for x, y in stubs:
-                self.metal.append((net, x - 0.115, min(y, ty), x + 0.115, max(y, ty)))
-                if clusters and x - clusters[-1][0] < 0.6:
-                    clusters[-1].append(x)
+            stubs = sorted(stub[1:] for stub in self.stubs if stub[0] == net)
+            down = [stub for stub in stubs if (net, stub[3]) not in over]
+            if down and net not in channel:
+                sys.exit(f"{net} has no channel track")
+            bridged = any((net, kind) in over for kind in "pn")
+            groups = []
+            for stub in down:
+                if groups and (not bridged or stub[0] - groups[-1][-1][0] < 8.0):
+                    groups[-1].append(stub)
                 else:
-                    clusters.append([x])
-            for cluster in clusters:
-                self.metal.append((net, cluster[0] - 0.13, ty - 0.16, cluster[-1] + 0.13, ty + 0.16))
-                self.rect("via", cluster[0] - 0.075, ty - 0.075, cluster[0] + 0.075, ty + 0.075)
-            low, high = stubs[0][0], stubs[-1][0]
-            spans[net] = (low, high)
-            self.rect("met2", low - 0.16, ty - 0.13, high + 0.16, ty + 0.13)
+                    groups.append([stub])
+            for kind in "pn":
+                mine = [stub for stub in stubs if stub[3] == kind]
+                if (net, kind) not in over or not mine:
+                    continue
+                y = over[(net, kind)]
+                for x, y_in, y_out, _ in mine:
+                    self.metal.append((net, x - 0.115, self.y(min(y_in, y - 0.16), kind),
+                                       x + 0.115, self.y(max(y_out, y + 0.16), kind)))
+                spans.setdefault(kind, []).append(
+                    self.via(net, [stub[0] for stub in mine], self.y(y, kind)) + (net,))
+                for group in groups:
+                    group.append(min(mine, key=lambda stub: min(abs(stub[0] - other[0])
+                                                                for other in group)))
+            for group in groups:
+                y = channel[net]
+                for x, _, y_out, kind in group:
+                    self.down.append((net, x, kind))
+                    self.metal.append((net, x - 0.115, min(self.y(y_out, kind), y),
+                                       x + 0.115, max(self.y(y_out, kind), y)))
+                spans.setdefault("channel", []).append(
+                    self.via(net, [stub[0] for stub in group], y) + (net,))
             if net in ports:
-                self.cell.add(gdstk.Label(net, (low, ty), layer=69, texttype=5))
+                kind = "p" if (net, "p") in over else "n" if (net, "n") in over else None
+                y = self.y(over[(net, kind)], kind) if kind else channel[net]
+                self.cell.add(gdstk.Label(net, (stubs[0][0], y), layer=69, texttype=5))
         for _, x1, y1, x2, y2 in self.metal:
             self.rect("met1", x1, y1, x2, y2)
         return spans
 
     def check(self, spans):
-        """Nets sharing a track must not overlap, and channel met1 of two nets must keep its
-        spacing."""
+        """Nets sharing a track must not overlap, and met1 of two nets must keep its spacing."""
         faults = []
-        for nets in TRACKS:
-            placed = sorted((spans[net][0], spans[net][1], net) for net in nets if net in spans)
+        lines = [(nets, "channel") for nets in TRACKS]
+        lines += [(nets, kind) for kind in "pn" for nets in ROW_TRACKS[kind]]
+        for nets, where in lines:
+            placed = sorted(span for span in spans.get(where, []) if span[2] in nets)
             for (_, high, net), (low, _, other) in zip(placed, placed[1:]):
-                if low - high < 0.32 + 0.14:
+                if net != other and low - high < 0.32 + 0.14:
                     faults.append(f"tracks of {net} and {other} overlap")
         metal = sorted(self.metal, key=lambda item: item[1])
         for index, (net, x1, y1, x2, y2) in enumerate(metal):
             for other, u1, v1, u2, v2 in metal[index + 1:]:
-                if u1 >= x2 + 0.14:
+                if u1 >= x2 + 0.1399:
                     break
-                if other != net and v1 < y2 + 0.14 and y1 < v2 + 0.14:
+                if other != net and v1 < y2 + 0.1399 and y1 < v2 + 0.1399:
                     faults.append(f"met1 of {net} and {other} too close at x = {x1:.3f}")
         return faults
+
+
+def gap(island):
+    """Diffusion spacing before an island: room for two facing heads, or for one."""
+    return GAP if any(side == "left" for _, side in island.heads.values()) else NARROW_GAP
 
 
 def draw(cell_name, netlist, plain):
@@ -403,25 +461,36 @@ def draw(cell_name, netlist, plain):
     height = max(island.w for kind in "pn" for _, group in rows[kind] for island in group)
     layout = Layout(cell_name, height)
 
+    layout.row_track = 0.25
+    layout.first_track = -0.95
+    layout.origin["n"] = snap(layout.first_track - (len(TRACKS) - 1) * PITCH - 0.95)
+    if layout.origin["n"] + 1.41 > -1.69 - 0.34:
+        sys.exit("the channel is too short to keep the p-tap ring clear of the n-well")
+
     # every stage tile has the same slots, so stage tiles share one outline
-    slot = [max(group[index].width for kind in "pn" for name, group in rows[kind]
-                if name in TILES and len(group) > index) for index in range(3)]
-    layout.first_track = -1.41 - 0.28 - 0.6
-    layout.origin["n"] = snap(layout.first_track - (len(TRACKS) - 1) * PITCH - 0.6 - 1.41)
-    x = 0.0
+    tiles = [group for kind in "pn" for name, group in rows[kind] if name in TILES]
+    slot = [max(group[index].width for group in tiles if len(group) > index) for index in range(3)]
+    before = [max(gap(group[index]) for group in tiles if len(group) > index) for index in range(3)]
+    offset = [sum(slot[:index]) + sum(before[1:index + 1]) for index in range(3)]
+    end = -GAP
     for index, (name, _) in enumerate(rows["p"]):
         ends = []
         for kind in "pn":
-            position = x
-            for number, island in enumerate(rows[kind][index][1]):
-                if name in TILES:
-                    position = x + sum(slot[:number]) + number * GAP
-                position = layout.island(snap(position), island) + GAP
+            group = rows[kind][index][1]
+            if name in TILES:
+                left = end + before[0]
+                for number, island in enumerate(group):
+                    layout.island(snap(left + offset[number]), island)
+                ends.append(left + offset[-1] + slot[-1])
+                continue
+            position = end + (BIAS_SHIFT if name == "bias" and kind == "n" else 0)
+            for island in group:
+                position = layout.island(snap(position + gap(island)), island)
             ends.append(position)
-        x = x + sum(slot) + 3 * GAP if name in TILES else max(ends)
+        end = max(ends)
     for kind in "pn":
         layout.ring(kind)
-    faults = layout.check(layout.channel(ports))
+    faults = layout.check(layout.route(ports))
     return layout, faults
 
 
