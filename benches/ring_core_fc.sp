@@ -18,28 +18,33 @@ xtapn tap n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 set num_threads=1
 save v(n)
 
-* twenty periods after twenty from the enable edge, for each ratio
-tran 10p 110n
-meas tran mid_a when v(n)=0.8 rise=20
-meas tran mid_b when v(n)=0.8 rise=40
+* twenty periods after the first ten, for each ratio
+tran 10p 130n
+meas tran mid_a when v(n)=0.8 rise=10
+meas tran mid_b when v(n)=0.8 rise=30
 let f_mid = 20 / (mid_b - mid_a) / 1e6
+echo "f_mid_mhz = $&f_mid"
+set f_mid = "$&f_mid"
 alterparam cmix=0.05
 reset
-tran 10p 110n
-meas tran low_a when v(n)=0.8 rise=20
-meas tran low_b when v(n)=0.8 rise=40
+tran 10p 130n
+meas tran low_a when v(n)=0.8 rise=10
+meas tran low_b when v(n)=0.8 rise=30
 let f_low = 20 / (low_b - low_a) / 1e6
+echo "f_low_mhz = $&f_low"
+set f_low = "$&f_low"
 alterparam cmix=0.95
 reset
-tran 10p 110n
-meas tran high_a when v(n)=0.8 rise=20
-meas tran high_b when v(n)=0.8 rise=40
+tran 10p 130n
+meas tran high_a when v(n)=0.8 rise=10
+meas tran high_b when v(n)=0.8 rise=30
 let f_high = 20 / (high_b - high_a) / 1e6
-
-let ratio = f_high / f_low
-echo "f_mid_mhz = $&f_mid"
-echo "f_low_mhz = $&f_low"
 echo "f_high_mhz = $&f_high"
+set f_high = "$&f_high"
+
+
+* plots change with each run, so the ratio is taken from control variables
+let ratio = $f_high / $f_low
 echo "tune_ratio = $&ratio"
 .endc
 .end
