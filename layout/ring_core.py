@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Layout of itaro_ring_core and itaro_ring_plain: pmos devices in one row under the supply rail,
-nmos devices in a mirrored row over the ground rail, and a channel of met2 tracks between them."""
+"""Layout of itaro_ring_core and itaro_ring_plain: a pmos row under the supply rail and a mirrored
+nmos row over the ground rail, with a channel of met2 tracks for the ring nodes between them. Each
+row holds its switches and clamps next to the channel, its starving and bias devices outside, and
+met2 tracks for the nets of that row between the two."""
 import argparse
 import re
 import sys
@@ -48,14 +50,14 @@ BIAS_ORDER = {
           "xnsd", "xnsdsw", "xnst", "xnstsw"],
 }
 
-# met2 tracks over each row, from its inner edge outward, for nets of one row; a net that is also
-# in the channel reaches it through one of its stubs
+# met2 tracks between the switches and the starving devices of each row, from the channel
+# outward; a net that is also in the channel reaches it through one of its stubs
 ROW_TRACKS = {
-    "p": [["vp"], ["vpf"], ["vps"], ["clps", "s2_p", "s1_p", "nor_p", "f1_p", "ms_p", "s3_p", "d_p"],
-          ["nor_m", "mf_p"], ["en"]],
-    "n": [["vn"], ["vnf"], ["vns"], ["clamp"],
-          ["sws", "s2_n", "s1_n", "nor_n", "f1_n", "ms_n", "s3_n", "d_m"],
-          ["vt", "vtf", "vts", "mf_n", "d_n"], ["iring", "ifast", "islow"]],
+    "p": [["en"], ["nor_m", "mf_p"], ["clps", "s2_p", "s1_p", "nor_p", "f1_p", "ms_p", "s3_p", "d_p"],
+          ["vps"], ["vpf"], ["vp"]],
+    "n": [["vss"], ["clamp"], ["sws", "s2_n", "s1_n", "nor_n", "f1_n", "ms_n", "s3_n", "d_m"],
+          ["vt", "vtf", "vts", "mf_n", "d_n"], ["iring", "ifast", "islow"], ["vns"], ["vnf"],
+          ["vn"]],
 }
 
 # met2 tracks of the channel, from the pmos side down, over the inner edges of both tap rings;
@@ -70,6 +72,7 @@ SD = 0.29
 CUT = 0.17
 GAP = 1.4
 NARROW_GAP = 0.65
+INNER_OFFSET = 0.6
 HEAD = 0.35
 BAR = (0.35, 0.62)
 PITCH = 0.46
@@ -162,33 +165,34 @@ def pair_island(kind, first, second, diffs):
     return Island(kind, first["w"], first["l"], diffs, [first["g"], second["g"]])
 
 
-def tile_islands(devices, stage, plain):
-    """Starving, switch and clamp slots of one stage tile, pmos and nmos."""
+def tile_islands(devices, stage, kind):
+    """Starving device outside, switches and clamp beside the channel."""
     prefix = "x" + stage
-    pmos = [starving_island(devices, prefix + "ps")]
-    nmos = [starving_island(devices, prefix + "ns")]
-    if stage == "nor" and not plain:
-        a, b = devices["xnorpa"], devices["xnorpb"]
-        pmos.append(pair_island("p", a, b, [a["s"], a["d"], b["d"]]))
-        a, b = devices["xnorna"], devices["xnornb"]
-        nmos.append(pair_island("n", a, b, [a["s"], a["d"], b["s"]]))
+    outer = [starving_island(devices, f"{prefix}{kind}s")]
+    if stage == "nor" and "xnorpb" in devices:
+        a, b = devices[f"xnor{kind}a"], devices[f"xnor{kind}b"]
+        if kind == "p":
+            inner = [pair_island(kind, a, b, [a["s"], a["d"], b["d"]])]
+        else:
+            inner = [pair_island(kind, a, b, [a["s"], a["d"], b["s"]])]
     elif stage == "nor":
-        pmos.append(device_island(devices, "xnorpa"))
-        nmos.append(device_island(devices, "xnorna"))
+        inner = [device_island(devices, f"xnor{kind}a")]
     elif stage == "d":
-        a, b = devices["xdpa"], devices["xdpb"]
-        pmos.append(pair_island("p", a, b, [a["s"], a["d"], b["s"]]))
-        a, b = devices["xdna"], devices["xdnb"]
-        nmos.append(pair_island("n", a, b, [a["d"], a["s"], b["s"]]))
+        a, b = devices[f"xd{kind}a"], devices[f"xd{kind}b"]
+        if kind == "p":
+            inner = [pair_island(kind, a, b, [a["s"], a["d"], b["s"]])]
+        else:
+            inner = [pair_island(kind, a, b, [a["d"], a["s"], b["s"]])]
     else:
-        pmos.append(device_island(devices, prefix + "pw"))
-        nmos.append(device_island(devices, prefix + "nw"))
-    nmos.append(device_island(devices, {"nor": "xcln", "d": "xcld"}.get(stage, "xcl" + stage)))
-    return pmos, nmos
+        inner = [device_island(devices, f"{prefix}{kind}w")]
+    if kind == "n":
+        inner.append(device_island(devices, {"nor": "xcln", "d": "xcld"}.get(stage, "xcl" + stage)))
+    return outer, inner
 
 
 def mixer_islands(devices, kind):
-    """Both halves' starving pairs interleaved common-centroid, switches mirrored about z."""
+    """Both halves' starving pairs interleaved common-centroid outside, switches mirrored about z
+    beside the channel."""
     letter = kind
     slow_name, fast_name = f"xms{letter}s", f"xmf{letter}s"
     slow, fast = devices[slow_name], devices[fast_name]
@@ -212,19 +216,19 @@ def mixer_islands(devices, kind):
     switch = pair_island(kind, a, b, [a["s"], a["d"], b["s"]])
     if a["d"] != b["d"] or a["w"] != b["w"] or a["l"] != b["l"]:
         sys.exit("mixer switches are not a mirrored pair")
-    islands = [left, switch, right]
-    if kind == "n":
-        islands.append(device_island(devices, "xclz"))
-    return islands
+    inner = [switch] + ([device_island(devices, "xclz")] if kind == "n" else [])
+    return [left, right], inner
 
 
 class Layout:
-    def __init__(self, name, height):
+    def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.stubs = []
         self.origin = {"p": 0.0, "n": 0.0}
+        self.base = {}
+        self.outer = {}
+        self.row_track = {}
         self.left, self.right = 1e9, -1e9
-        self.outer = snap(height + BAR[1] + 0.3)
 
     def rect(self, layer, x1, y1, x2, y2, kind=None):
         if kind:
@@ -249,15 +253,22 @@ class Layout:
     def stub(self, net, x, y_in, y_out, kind):
         self.stubs.append((net, x, y_in, y_out, kind))
 
-    def island(self, x0, island):
+    def island(self, x0, island, sub):
+        """Draws an island in the inner or outer part of its row. Supply strips of the outer part
+        run on li1 to the rail, those of the inner part take a stub to the row's supply track."""
         kind, w, l = island.kind, island.w, island.l
+        base = self.base[(kind, sub)]
         supply = SUPPLY[kind]
         step = SD + l
         x1 = x0 + island.width
-        self.rect("diff", x0, 0, x1, w, kind)
-        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, -0.125, x1 + 0.125, w + 0.125, kind)
+
+        def rect(layer, x_a, y_a, x_b, y_b):
+            self.rect(layer, x_a, base + y_a, x_b, base + y_b, kind)
+
+        rect("diff", x0, 0, x1, w)
+        rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, -0.125, x1 + 0.125, w + 0.125)
         if island.lvt:
-            self.rect("lvtn", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18, kind)
+            rect("lvtn", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18)
 
         # source and drain strips
         count = int((w - 0.29) / 0.34 + 1e-6) + 1
@@ -266,17 +277,17 @@ class Layout:
         for index, net in enumerate(island.diffs):
             xc = x0 + index * step + SD / 2
             for row in range(count):
-                self.cut("licon", xc, bottom + CUT / 2 + row * 0.34, kind)
-            if net == supply:
-                self.rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, self.outer + 0.2, kind)
+                self.cut("licon", xc, base + bottom + CUT / 2 + row * 0.34, kind)
+            if net == supply and sub == "outer":
+                rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, self.outer[kind] + 0.2 - base)
                 continue
-            self.rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, bottom + span + 0.08, kind)
+            rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, bottom + span + 0.08)
             mcons = int((span + 0.16 - CUT) / 0.36 + 1e-6) + 1
             first = snap(w / 2 - (mcons - 1) * 0.18)
             for row in range(mcons):
-                self.cut("mcon", xc, first + row * 0.36, kind)
-            self.stub(net, xc, first - CUT / 2 - 0.06, first + (mcons - 1) * 0.36 + CUT / 2 + 0.06,
-                      kind)
+                self.cut("mcon", xc, base + first + row * 0.36, kind)
+            self.stub(net, xc, base + first - CUT / 2 - 0.06,
+                      base + first + (mcons - 1) * 0.36 + CUT / 2 + 0.06, kind)
 
         # gates, each net with a bar to its head beside the island
         centres = [x0 + SD + index * step + l / 2 for index in range(len(island.gates))]
@@ -284,15 +295,14 @@ class Layout:
             level = "outer" if net == supply else island.heads[net][0]
             low = -BAR[1] if level == "inner" else -0.13
             high = w + BAR[1] if level == "outer" else w + 0.13
-            self.rect("poly", xc - l / 2, low, xc + l / 2, high, kind)
+            rect("poly", xc - l / 2, low, xc + l / 2, high)
         for net, (level, side) in island.heads.items():
             xs = [xc for gate, xc in zip(island.gates, centres) if gate == net]
             hx = x0 - HEAD if side == "left" else x1 + HEAD
             y1, y2 = (-BAR[1], -BAR[0]) if level == "inner" else (w + BAR[0], w + BAR[1])
-            self.rect("poly", min(min(xs) - l / 2, hx - 0.165), y1,
-                      max(max(xs) + l / 2, hx + 0.165), y2, kind)
-            self.poly_contact(hx, (y1 + y2) / 2, kind, True)
-            self.stub(net, hx, (y1 + y2) / 2 - 0.145, (y1 + y2) / 2 + 0.145, kind)
+            rect("poly", min(min(xs) - l / 2, hx - 0.165), y1, max(max(xs) + l / 2, hx + 0.165), y2)
+            self.poly_contact(hx, base + (y1 + y2) / 2, kind, True)
+            self.stub(net, hx, base + (y1 + y2) / 2 - 0.145, base + (y1 + y2) / 2 + 0.145, kind)
 
         # dummy gates tied outward to the supply
         run = []
@@ -301,22 +311,22 @@ class Layout:
                 run.append(xc)
                 continue
             if run:
-                if l < 0.33:
-                    sys.exit("a dummy gate under 0.33 um has no room for its contact")
-                self.rect("poly", run[0] - l / 2, w + BAR[0], run[-1] + l / 2, w + BAR[1], kind)
+                if l < 0.33 or sub != "outer":
+                    sys.exit("dummy gates need an outer island of l = 0.33 um or more")
+                rect("poly", run[0] - l / 2, w + BAR[0], run[-1] + l / 2, w + BAR[1])
                 for xd in run:
-                    self.poly_contact(xd, w + (BAR[0] + BAR[1]) / 2, kind, False)
-                    self.rect("li1", xd - 0.085, w + BAR[0], xd + 0.085, self.outer + 0.2, kind)
+                    self.poly_contact(xd, base + w + (BAR[0] + BAR[1]) / 2, kind, False)
+                    rect("li1", xd - 0.085, w + BAR[0], xd + 0.085, self.outer[kind] + 0.2 - base)
                 run = []
 
         self.left = min(self.left, x0 - HEAD - 0.185)
         self.right = max(self.right, x1 + HEAD + 0.185)
         return x1
 
-    def ring(self, kind, tracks_bottom=None):
+    def ring(self, kind):
         """Tap ring around one row, its outer side under the supply rail."""
         x1, x2 = self.left - 0.5, self.right + 0.5
-        y_in, y_out = -1.0, self.outer
+        y_in, y_out = -1.0, self.outer[kind]
         tap = 0.41
         edges = [(x1 - tap, y_in - tap, x2 + tap, y_in), (x1 - tap, y_out, x2 + tap, y_out + tap),
                  (x1 - tap, y_in, x1, y_out), (x2, y_in, x2 + tap, y_out)]
@@ -346,14 +356,21 @@ class Layout:
                       y_out + tap + 0.28, kind)
         label_y = self.y((rail[1] + rail[3] + 0.4) / 2, kind)
         self.cell.add(gdstk.Label(SUPPLY[kind], ((x1 + x2) / 2, label_y), layer=68, texttype=5))
-        return y_in - tap - (0.28 if kind == "p" else 0)
+
+        # a supply track between the row's parts ends on the ring's sides
+        for index, nets in enumerate(ROW_TRACKS[kind]):
+            if SUPPLY[kind] in nets:
+                y = self.row_track[kind] + index * ROW_PITCH
+                for x in (x1 - tap / 2, x2 + tap / 2):
+                    self.cut("mcon", x, y, kind)
+                    self.stub(SUPPLY[kind], x, y - 0.145, y + 0.145, kind)
 
     def via(self, net, xs, y):
-        """A met2 track across the stubs, with one via for stubs closer than a via pitch under a
-        met1 pad across them."""
+        """A met2 track across the stubs, with one via under a met1 pad for stubs too close for a
+        via each."""
         clusters = []
         for x in sorted(xs):
-            if clusters and x - clusters[-1][-1] < 0.6:
+            if clusters and x - clusters[-1][-1] < 0.4:
                 clusters[-1].append(x)
             else:
                 clusters.append([x])
@@ -361,7 +378,7 @@ class Layout:
             x = cluster[0]
             self.metal.append((net, x - 0.13, y - 0.16, cluster[-1] + 0.13, y + 0.16))
             self.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-            self.rect("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+            self.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
         self.rect("met2", min(xs) - 0.16, y - 0.07, max(xs) + 0.16, y + 0.07)
         return min(xs), max(xs)
 
@@ -372,7 +389,7 @@ class Layout:
         row."""
         channel = {net: self.first_track - index * PITCH
                    for index, nets in enumerate(TRACKS) for net in nets}
-        over = {(net, kind): self.row_track + index * ROW_PITCH
+        over = {(net, kind): self.row_track[kind] + index * ROW_PITCH
                 for kind in "pn" for index, nets in enumerate(ROW_TRACKS[kind]) for net in nets}
         self.metal, self.down, spans = [], [], {}
         for net in sorted({stub[0] for stub in self.stubs}):
@@ -441,52 +458,64 @@ def gap(island):
     return GAP if any(side == "left" for _, side in island.heads.values()) else NARROW_GAP
 
 
-def draw(cell_name, netlist, plain):
+def draw(cell_name, netlist):
     ports, devices = read_netlist(netlist)
-    groups = [("bias", [device_island(devices, name) for name in BIAS_ORDER[kind]])
-              for kind in "pn"]
-    rows = {"p": [("bias", groups[0][1])], "n": [("bias", groups[1][1])]}
+    plain = "xnorpb" not in devices
+    groups = [("bias", {kind: ([device_island(devices, name) for name in BIAS_ORDER[kind]], [])
+                        for kind in "pn"})]
     for stage in STAGES:
         if stage == "mixer":
-            for kind in "pn":
-                rows[kind].append(("mixer", mixer_islands(devices, kind)))
+            groups.append(("mixer", {kind: mixer_islands(devices, kind) for kind in "pn"}))
         else:
-            pmos, nmos = tile_islands(devices, stage, plain)
-            rows["p"].append((stage, pmos))
-            rows["n"].append((stage, nmos))
+            groups.append((stage, {kind: tile_islands(devices, stage, kind) for kind in "pn"}))
     if plain:
         # the nor's d input, kept as a load, sits beside the nand that drives it
-        for kind in "pn":
-            rows[kind].append(("load", [device_island(devices, f"xdload{kind}")]))
-    height = max(island.w for kind in "pn" for _, group in rows[kind] for island in group)
-    layout = Layout(cell_name, height)
+        groups.append(("load", {kind: ([device_island(devices, f"xdload{kind}")], [])
+                                for kind in "pn"}))
 
-    layout.row_track = 0.25
+    # each row: switches from the channel out, its own tracks, then the starving devices
+    layout = Layout(cell_name)
+    for kind in "pn":
+        inner = max(island.w for _, group in groups for island in group[kind][1])
+        outer = max(island.w for _, group in groups for island in group[kind][0])
+        layout.base[(kind, "inner")] = 0.0
+        layout.row_track[kind] = snap(inner + 0.45)
+        layout.base[(kind, "outer")] = snap(
+            layout.row_track[kind] + (len(ROW_TRACKS[kind]) - 1) * ROW_PITCH + 0.95)
+        layout.outer[kind] = snap(layout.base[(kind, "outer")] + outer + BAR[1] + 0.3)
     layout.first_track = -0.95
     layout.origin["n"] = snap(layout.first_track - (len(TRACKS) - 1) * PITCH - 0.95)
     if layout.origin["n"] + 1.41 > -1.69 - 0.34:
         sys.exit("the channel is too short to keep the p-tap ring clear of the n-well")
 
-    # every stage tile has the same slots, so stage tiles share one outline
-    tiles = [group for kind in "pn" for name, group in rows[kind] if name in TILES]
-    slot = [max(group[index].width for group in tiles if len(group) > index) for index in range(3)]
-    before = [max(gap(group[index]) for group in tiles if len(group) > index) for index in range(3)]
-    offset = [sum(slot[:index]) + sum(before[1:index + 1]) for index in range(3)]
+    # every stage tile has the same outline: its starving island, then the next tile
     end = -GAP
-    for index, (name, _) in enumerate(rows["p"]):
+    for name, group in groups:
+        if name in TILES:
+            x = end + max(gap(group[kind][0][0]) for kind in "pn")
+            for kind in "pn":
+                starving = group[kind][0][0]
+                end = layout.island(snap(x), starving, "outer")
+                position = x + INNER_OFFSET - NARROW_GAP
+                for island in group[kind][1]:
+                    position = layout.island(snap(position + gap(island)), island, "inner")
+                if position + HEAD + 0.185 > end + NARROW_GAP - INNER_OFFSET:
+                    sys.exit(f"the {name} tile's switches are wider than its starving device")
+            continue
         ends = []
         for kind in "pn":
-            group = rows[kind][index][1]
-            if name in TILES:
-                left = end + before[0]
-                for number, island in enumerate(group):
-                    layout.island(snap(left + offset[number]), island)
-                ends.append(left + offset[-1] + slot[-1])
-                continue
+            outer, inner = group[kind]
             position = end + (BIAS_SHIFT if name == "bias" and kind == "n" else 0)
-            for island in group:
-                position = layout.island(snap(position + gap(island)), island)
-            ends.append(position)
+            for island in outer:
+                start = position + gap(island)
+                position = layout.island(snap(start), island, "outer")
+            if name == "mixer":
+                left_end = start - GAP
+                axis = (left_end + start) / 2
+                position = axis - inner[0].width / 2 - gap(inner[0])
+            for island in inner:
+                position = layout.island(snap(position + gap(island)), island, "inner")
+            ends.append(max(position, layout.right - HEAD - 0.185))
         end = max(ends)
     for kind in "pn":
         layout.ring(kind)
@@ -501,8 +530,8 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     status = 0
-    for cell_name, plain in (("itaro_ring_core", False), ("itaro_ring_plain", True)):
-        layout, faults = draw(cell_name, ROOT / "ip" / f"{cell_name}.spice", plain)
+    for cell_name in ("itaro_ring_core", "itaro_ring_plain"):
+        layout, faults = draw(cell_name, ROOT / "ip" / f"{cell_name}.spice")
         for fault in faults:
             print(f"{cell_name}: {fault}", file=sys.stderr)
             status = 1
