@@ -6,9 +6,13 @@ the schematic without wire loads. Removing every extracted capacitor gave back 0
 devices were right and the wiring was not: the ring nodes carried 9 to 18 fF each. Every net ran
 through one channel of 25 met2 tracks between the pmos and nmos rows, so each stub of a ring node
 crossed about 11 um of tracks, and the ring tracks ran side by side at 0.2 um over most of the row.
-Nets that touch only one row (stack nodes, bias lines, en) now run on tracks over their own row,
-the channel holds the ring nodes and the crossing nets of the bias devices in seven tracks over the
-inner edges of the tap rings, ring nodes that overlap get a static or empty track between them, and
-narrower gaps and a new tile order shorten the row by 16%. The ring nodes now carry 4.3 to 11.3 fF
-and the core runs at 358 MHz. The rest is the price of one row of tiles with the mixer in it: the
-ring has to be sized on the extracted core.
+
+Three changes brought the core to 415 MHz. Nets that stay in one row (stack nodes, bias lines, en,
+the clamp line) run on tracks of their own row, and the channel keeps the ring nodes and the nets
+that cross between the bias devices, seven tracks over the inner edges of the tap rings, with a
+static or empty track between ring nodes that overlap. Each row holds its switches and clamps next
+to the channel and its starving devices outside them, so a stage tile is only as wide as its
+starving device, 7.26 um against 11.65 um. The tiles run f1, mixer, nor, s1, s2, s3, nand, which
+keeps s1 and s2, the nodes that move the period most per femtofarad, on the shortest tracks. The
+ring nodes now carry 3.8 to 8.6 fF. The rest is the price of one row of tiles with the mixer in
+it, so the ring has to be sized on the extracted core.
