@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sizing test run signoff logic clean
 
-all: logic sizing
+all: logic sizing layout
 
 sizing: bias-sizing converter-sizing ring-sizing outbuf-sizing
 
