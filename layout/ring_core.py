@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Layout of itaro_ring_core and itaro_ring_plain: a pmos row under the supply rail and a mirrored
-nmos row over the ground rail, with a channel of met2 tracks for the ring nodes between them. Each
-row holds its switches and clamps next to the channel, its starving and bias devices outside, and
-met2 tracks for the nets of that row between the two."""
 import argparse
 import re
 import sys
@@ -16,7 +12,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li1": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "met1_text": (68, 5), "met2_text": (69, 5),
+    "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
 # finger counts, every other device is one finger
@@ -250,6 +246,10 @@ class Layout:
         if to_met1:
             self.cut("mcon", x, y, kind)
 
+    def label(self, text, x, y, layer):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYERS[layer][0],
+                                  texttype=LAYERS[layer][1]))
+
     def stub(self, net, x, y_in, y_out, kind):
         self.stubs.append((net, x, y_in, y_out, kind))
 
@@ -355,7 +355,7 @@ class Layout:
             self.rect("nwell", x1 - tap - 0.28, y_in - tap - 0.28, x2 + tap + 0.28,
                       y_out + tap + 0.28, kind)
         label_y = self.y((rail[1] + rail[3] + 0.4) / 2, kind)
-        self.cell.add(gdstk.Label(SUPPLY[kind], ((x1 + x2) / 2, label_y), layer=68, texttype=5))
+        self.label(SUPPLY[kind], (x1 + x2) / 2, label_y, "met1_label")
 
         # a supply track between the row's parts ends on the ring's sides
         for index, nets in enumerate(ROW_TRACKS[kind]):
@@ -391,7 +391,7 @@ class Layout:
                    for index, nets in enumerate(TRACKS) for net in nets}
         over = {(net, kind): self.row_track[kind] + index * ROW_PITCH
                 for kind in "pn" for index, nets in enumerate(ROW_TRACKS[kind]) for net in nets}
-        self.metal, self.down, spans = [], [], {}
+        self.metal, spans = [], {}
         for net in sorted({stub[0] for stub in self.stubs}):
             stubs = sorted(stub[1:] for stub in self.stubs if stub[0] == net)
             down = [stub for stub in stubs if (net, stub[3]) not in over]
@@ -420,15 +420,14 @@ class Layout:
             for group in groups:
                 y = channel[net]
                 for x, _, y_out, kind in group:
-                    self.down.append((net, x, kind))
                     self.metal.append((net, x - 0.115, min(self.y(y_out, kind), y),
                                        x + 0.115, max(self.y(y_out, kind), y)))
                 spans.setdefault("channel", []).append(
                     self.via(net, [stub[0] for stub in group], y) + (net,))
-            if net in ports:
+            if net in ports and net not in SUPPLY.values():
                 kind = "p" if (net, "p") in over else "n" if (net, "n") in over else None
                 y = self.y(over[(net, kind)], kind) if kind else channel[net]
-                self.cell.add(gdstk.Label(net, (stubs[0][0], y), layer=69, texttype=5))
+                self.label(net, stubs[0][0], y, "met2_label")
         for _, x1, y1, x2, y2 in self.metal:
             self.rect("met1", x1, y1, x2, y2)
         return spans
