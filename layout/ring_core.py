@@ -30,9 +30,9 @@ SLOTS = 6
 STAGES = ["f1", "mixer", "nor", "s1", "s2", "s3", "d"]
 TILES = set(STAGES) - {"mixer"}
 
-# mixer starving pairs left of z, s for the slow half and f for the fast half; the right side is
-# their mirror image with the halves swapped
-MIXER_SIDE = "sffs"
+# mixer starving pairs left of z, f for the fast half and s for the slow half; the right side is
+# their mirror image with the halves swapped, and the fast switch sits left, towards the f1 tile
+MIXER_SIDE = "fssf"
 
 # the nmos bias row starts this much to the right, so that no pmos stub meets an nmos stub of
 # another net whose track order would make them cross
@@ -198,17 +198,18 @@ def mixer_islands(devices, kind):
         sys.exit("mixer halves differ in finger size")
     if 4 * len(MIXER_SIDE) != FINGERS[slow_name] + FINGERS[fast_name]:
         sys.exit("the mixer side pattern does not hold the fingers of both halves")
+    halves = {"s": slow, "f": fast}
     diffs, gates = [supply, supply], [supply]
     for half in MIXER_SIDE:
-        device = slow if half == "s" else fast
-        diffs += [device["d"], supply]
-        gates += [device["g"], device["g"]]
+        diffs += [halves[half]["d"], supply]
+        gates += [halves[half]["g"], halves[half]["g"]]
     # gates of the two halves alternate, so one half's bar runs inside and the other's outside
-    heads = {slow["g"]: ("inner", "left"), fast["g"]: ("outer", "right")}
+    outside, inside = halves[MIXER_SIDE[0]], halves[MIXER_SIDE[1]]
+    heads = {outside["g"]: ("inner", "left"), inside["g"]: ("outer", "right")}
     left = Island(kind, w, slow["l"], diffs, gates, heads)
     right = left.mirrored({slow["g"]: fast["g"], fast["g"]: slow["g"],
                            slow["d"]: fast["d"], fast["d"]: slow["d"]})
-    a, b = devices[f"xms{letter}w"], devices[f"xmf{letter}w"]
+    a, b = devices[f"xmf{letter}w"], devices[f"xms{letter}w"]
     switch = pair_island(kind, a, b, [a["s"], a["d"], b["s"]])
     if a["d"] != b["d"] or a["w"] != b["w"] or a["l"] != b["l"]:
         sys.exit("mixer switches are not a mirrored pair")
