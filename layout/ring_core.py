@@ -27,11 +27,11 @@ FINGERS = {
 SLOTS = 6
 
 # the row, left to right, after the bias and power-down devices
-STAGES = ["f1", "mixer", "nor", "s1", "s2", "s3", "d"]
+STAGES = ["mixer", "nor", "f1", "s1", "s2", "s3", "d"]
 TILES = set(STAGES) - {"mixer"}
 
-# mixer starving pairs left of z, f for the fast half and s for the slow half; the right side is
-# their mirror image with the halves swapped, and the fast switch sits left, towards the f1 tile
+# mixer starving pairs on the f1 tile's side of z, f for the fast half and s for the slow half;
+# the other side is their mirror image with the halves swapped
 MIXER_SIDE = "fssf"
 
 # the nmos bias row starts this much to the right, so that no pmos stub meets an nmos stub of
@@ -57,10 +57,10 @@ ROW_TRACKS = {
 }
 
 # met2 tracks of the channel, from the pmos side down, over the inner edges of both tap rings;
-# ring nodes that run side by side get an empty track between them
+# ring nodes that run side by side get an empty or static track between them
 TRACKS = [
-    ["enb", "clamp", "vp", "vpf", "vps", "f1", "d"], ["end", "vn", "vns"],
-    ["en", "clampb", "n", "s2"], ["swb", "vnf"], ["sw", "s3"], [], ["z", "s1"],
+    ["enb", "clamp", "vp", "vpf", "vps", "s3"], ["end", "vn", "vns"], ["clampb", "z", "d"],
+    ["swb", "vnf"], ["sw", "f1", "s1"], ["en"], ["n", "s2"],
 ]
 
 GRID = 0.005
@@ -199,17 +199,21 @@ def mixer_islands(devices, kind):
     if 4 * len(MIXER_SIDE) != FINGERS[slow_name] + FINGERS[fast_name]:
         sys.exit("the mixer side pattern does not hold the fingers of both halves")
     halves = {"s": slow, "f": fast}
+    fast_left = STAGES.index("f1") < STAGES.index("mixer")
+    pattern = MIXER_SIDE if fast_left else MIXER_SIDE.translate(str.maketrans("fs", "sf"))
     diffs, gates = [supply, supply], [supply]
-    for half in MIXER_SIDE:
+    for half in pattern:
         diffs += [halves[half]["d"], supply]
         gates += [halves[half]["g"], halves[half]["g"]]
     # gates of the two halves alternate, so one half's bar runs inside and the other's outside
-    outside, inside = halves[MIXER_SIDE[0]], halves[MIXER_SIDE[1]]
+    outside, inside = halves[pattern[0]], halves[pattern[1]]
     heads = {outside["g"]: ("inner", "left"), inside["g"]: ("outer", "right")}
     left = Island(kind, w, slow["l"], diffs, gates, heads)
     right = left.mirrored({slow["g"]: fast["g"], fast["g"]: slow["g"],
                            slow["d"]: fast["d"], fast["d"]: slow["d"]})
     a, b = devices[f"xmf{letter}w"], devices[f"xms{letter}w"]
+    if not fast_left:
+        a, b = b, a
     switch = pair_island(kind, a, b, [a["s"], a["d"], b["s"]])
     if a["d"] != b["d"] or a["w"] != b["w"] or a["l"] != b["l"]:
         sys.exit("mixer switches are not a mirrored pair")
