@@ -189,8 +189,7 @@ def tile_islands(devices, stage, kind):
 def mixer_islands(devices, kind):
     """Both halves' starving pairs interleaved common-centroid outside, switches mirrored about z
     beside the channel."""
-    letter = kind
-    slow_name, fast_name = f"xms{letter}s", f"xmf{letter}s"
+    slow_name, fast_name = f"xms{kind}s", f"xmf{kind}s"
     slow, fast = devices[slow_name], devices[fast_name]
     supply = SUPPLY[kind]
     w = finger_width(slow_name, slow)
@@ -211,7 +210,7 @@ def mixer_islands(devices, kind):
     left = Island(kind, w, slow["l"], diffs, gates, heads)
     right = left.mirrored({slow["g"]: fast["g"], fast["g"]: slow["g"],
                            slow["d"]: fast["d"], fast["d"]: slow["d"]})
-    a, b = devices[f"xmf{letter}w"], devices[f"xms{letter}w"]
+    a, b = devices[f"xmf{kind}w"], devices[f"xms{kind}w"]
     if not fast_left:
         a, b = b, a
     switch = pair_island(kind, a, b, [a["s"], a["d"], b["s"]])
