@@ -42,42 +42,259 @@ the same range, 3.2 times as much.
 Converter C(VIN)
 ----------------
 
-Run ``make converter-cvin`` on 2026-12-25: C = IFAST / (IFAST + ISLOW) against VIN from 0 to
-1.8 V, VREF at 0.9 V through 1 kOhm, VCTRL through 10 kOhm, ITAIL from a bench source, the outputs
-into copies of the ring core's receiving diodes.
+The converter's pair runs on its own stage current, VREF across a res_high_po held by an
+amplifier, so its steering width is a ratio of two res_high_po and does not follow ITAIL. Each
+fold carries one unit more than the tails, which leaves each side a floor of an eighth of the
+stage current, and a weak-inversion gain cell splits ITAIL in the ratio of the two fold outputs.
+C therefore keeps its range at every band code, from about 0.09 to 0.93 at ss and 0.15 to 0.85
+at ff, while IFAST + ISLOW follows ITAIL.
+
+Run ``make converter-cvin`` on 2026-12-25 at commit e66883f, from the schematic: C = IFAST /
+(IFAST + ISLOW) from operating points every 10 mV of VCTRL from 0 V to VDD, then one transient
+with a power-down, a wake, 50 mV steps at both ends of the range and the three TSEL settings.
+VREF, VTLO and VTHI are driven through 1 kOhm and VCTRL through 10 kOhm, ITAIL comes from a bench
+source, and the outputs feed copies of the ring core's receiving diodes with their switches,
+clamps and gate loads. ITAIL is the bias block's code 8 current at each process corner (12.3,
+20.3 and 30.6 uA at ss, tt and ff) times the band DAC's ratio of 0.544 at code 0 and 1.698 at
+code 15. The run writes ``build/blocks/converter_cvin.txt``.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner, ITAIL
+   * - corner
+     - code, ITAIL (uA)
      - C at 0.4 / 0.9 / 1.4 V
      - largest dC/dVIN (1/V)
-     - worst saturation margin (mV)
-     - VCTRL switch, worst from 0.4 to 1.4 V (kOhm)
-   * - tt, 20 uA
-     - 0.039 / 0.500 / 0.958
-     - 1.105
-     - 77
-     - 2.70
-   * - ss, 1.62 V, -40 C, 20 uA
-     - 0.040 / 0.500 / 0.957
-     - 1.065
-     - 68
-     - 8.52
-   * - ff, 1.98 V, 85 C, 20 uA
-     - 0.038 / 0.500 / 0.961
-     - 1.167
-     - 93
-     - 1.80
+     - smaller output's least current (uA)
+     - wake (ns)
+     - settling after 50 mV (ns)
+   * - tt, 1.8 V, 27 C
+     - 0, 11.0
+     - 0.119 / 0.500 / 0.896
+     - 0.934
+     - 1.14
+     - 30.8
+     - 12.1
+   * - tt, 1.8 V, 27 C
+     - 8, 20.3
+     - 0.128 / 0.500 / 0.887
+     - 0.890
+     - 2.26
+     - 33.8
+     - 9.3
+   * - tt, 1.8 V, 27 C
+     - 15, 34.5
+     - 0.140 / 0.500 / 0.876
+     - 0.839
+     - 4.16
+     - 36.6
+     - 7.9
+   * - ss, 1.62 V, -40 C, high passives
+     - 0, 6.7
+     - 0.089 / 0.500 / 0.934
+     - 1.068
+     - 0.43
+     - 57.6
+     - 15.8
+   * - ss, 1.62 V, -40 C, high passives
+     - 8, 12.3
+     - 0.100 / 0.500 / 0.925
+     - 1.009
+     - 0.90
+     - 53.9
+     - 10.8
+   * - ss, 1.62 V, -40 C, high passives
+     - 15, 20.9
+     - 0.115 / 0.500 / 0.912
+     - 0.942
+     - 1.76
+     - 61.2
+     - 8.3
+   * - ff, 1.98 V, 85 C, low passives
+     - 0, 16.6
+     - 0.145 / 0.500 / 0.865
+     - 0.837
+     - 2.27
+     - 34.1
+     - 9.0
+   * - ff, 1.98 V, 85 C, low passives
+     - 8, 30.6
+     - 0.155 / 0.500 / 0.856
+     - 0.796
+     - 4.39
+     - 37.2
+     - 7.4
+   * - ff, 1.98 V, 85 C, low passives
+     - 15, 52.0
+     - 0.168 / 0.500 / 0.843
+     - 0.748
+     - 7.82
+     - 40.8
+     - 6.6
+   * - ss, 1.98 V, -40 C, high passives
+     - 0, 6.7
+     - 0.107 / 0.500 / 0.915
+     - 1.040
+     - 0.58
+     - 34.5
+     - 10.2
+   * - ss, 1.98 V, -40 C, high passives
+     - 8, 12.3
+     - 0.117 / 0.500 / 0.905
+     - 0.989
+     - 1.18
+     - 31.8
+     - 7.1
+   * - ss, 1.98 V, -40 C, high passives
+     - 15, 20.9
+     - 0.128 / 0.500 / 0.895
+     - 0.941
+     - 2.20
+     - 36.6
+     - 5.6
+   * - ff, 1.62 V, 85 C, low passives
+     - 0, 16.6
+     - 0.135 / 0.500 / 0.864
+     - 0.847
+     - 2.20
+     - 28.2
+     - 10.9
+   * - ff, 1.62 V, 85 C, low passives
+     - 8, 30.6
+     - 0.146 / 0.500 / 0.853
+     - 0.802
+     - 4.26
+     - 33.7
+     - 9.0
+   * - ff, 1.62 V, 85 C, low passives
+     - 15, 52.0
+     - 0.160 / 0.500 / 0.839
+     - 0.748
+     - 7.54
+     - 40.6
+     - 8.2
+   * - ss, 1.62 V, -40 C, low passives
+     - 0, 6.7
+     - 0.093 / 0.500 / 0.927
+     - 1.059
+     - 0.47
+     - 56.4
+     - 14.0
+   * - ss, 1.62 V, -40 C, low passives
+     - 8, 12.3
+     - 0.104 / 0.500 / 0.918
+     - 1.001
+     - 0.98
+     - 52.6
+     - 9.0
+   * - ss, 1.62 V, -40 C, low passives
+     - 15, 20.9
+     - 0.119 / 0.500 / 0.905
+     - 0.934
+     - 1.90
+     - 59.2
+     - 7.1
+   * - ff, 1.98 V, 85 C, high passives
+     - 0, 16.6
+     - 0.143 / 0.500 / 0.869
+     - 0.844
+     - 2.20
+     - 46.7
+     - 10.5
+   * - ff, 1.98 V, 85 C, high passives
+     - 8, 30.6
+     - 0.153 / 0.500 / 0.859
+     - 0.804
+     - 4.26
+     - 48.9
+     - 8.9
+   * - ff, 1.98 V, 85 C, high passives
+     - 15, 52.0
+     - 0.166 / 0.500 / 0.847
+     - 0.755
+     - 7.56
+     - 50.0
+     - 8.1
 
-The saturation margin is the worst over the native pair, the fold sources and the cascodes from
-VIN = 0.4 to 1.4 V, so the input device of the review's finding R6 keeps its drain headroom at ss,
-and the low-threshold VCTRL switch of finding M6 stays far below 20 kOhm. The curve is monotonic
-from 0 to VDD at every corner, and IFAST + ISLOW stays within 1.3% of its value at VREF. The
-steering width of the folded pair is about +-0.5 V at 20 uA, the plan's figure, but it follows ITAIL
-times the degeneration resistor: at 10 uA the slope reaches 1.9 per volt, and at 40 uA C stops at
-0.20 and 0.80 at the two test voltages. At the ff, 1.62 V crossing C(1.4 V) is only 0.89, because
-the native input device leaves saturation. These are the review's finding M4, still open.
+The same run takes ITAIL to 8 and 50 uA at each sign-off corner, the range that a reference
+flatter over corners may give. At 8 uA it gives C(0.4 V) of 0.114, 0.092 and 0.137 at tt, ss
+and ff, with dC/dVIN at most 1.052 per volt. At 50 uA it gives C(0.4 V) of 0.151 at tt and 0.167
+at ff. At ss, 1.62 V the gain cell's pair leaves saturation above about 28 uA, under the output
+mirrors' gate-source voltage, and at 50 uA C(0.4 V) is 0.209 and C takes 47.9 ns to settle.
+
+The curve is monotonic from 0 V to VDD in every case. IFAST + ISLOW is 0.92 to 1.04 of ITAIL at
+VREF and stays within 2.6% of that value from 0.4 to 1.4 V. The VCTRL switch is at most 8.96 kOhm
+from 0.4 to 1.4 V at ss, 1.62 V, -40 C. With TSEL at 01, 10 and 11, C equals the curve at 0.4,
+1.4 and 0.9 V within 0.01 in every case but ss at 50 uA. The power-down current, 200 to 400 ns
+after EN falls, is 15.3 nA at ff, 1.98 V, 85 C at code 8 and at most 16.6 nA at that corner. The
+running current, ITAIL included, is 128.4 uA at tt, code 8. Wake is counted from the EN edge until
+both outputs stay within 2% of their level with VCTRL at VREF, and ITAIL takes 5 ns to reach its
+value. Settling is the time after a 50 mV step from 0.45 to 0.40 V, 0.40 to 0.45 V, 1.35 to
+1.40 V and 1.40 to 1.35 V until C stays within 2% of its settled value, the worst of the four.
+
+The bench integrates with ngspice's default trapezoidal method. None of these runs nor the
+mismatch runs below stopped on its time step, the TSEL events included, and the run at tt,
+code 8 gives the same figures with Gear integration, within 0.1 ns in time and 0.1% in
+current.
+
+Run ``make converter-mismatch`` on 2026-12-25 at commit e66883f, from the schematic: the same
+bench at tt, code 8 (20.3 uA) with the kit's mismatch models on, ngspice seeds 1 to 30. Two seeds
+give different devices (C(0.9 V) of 0.504 and 0.534 for seeds 1 and 2) and a repeated seed gives
+the same figures. The run writes ``build/blocks/converter_mismatch.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - mean
+     - sigma
+     - least
+     - most
+   * - C at 0.4 V
+     - 0.128
+     - 0.125
+     - 0.018
+     - 0.094
+     - 0.173
+   * - C at 0.9 V
+     - 0.500
+     - 0.500
+     - 0.025
+     - 0.456
+     - 0.571
+   * - C at 1.4 V
+     - 0.887
+     - 0.891
+     - 0.019
+     - 0.853
+     - 0.932
+   * - smaller output's least current (uA)
+     - 2.26
+     - 2.18
+     - 0.42
+     - 1.27
+     - 3.16
+   * - largest dC/dVIN (1/V)
+     - 0.890
+     - 0.909
+     - 0.040
+     - 0.830
+     - 0.979
+   * - settling after 50 mV (ns)
+     - 9.3
+     - 9.8
+     - 2.5
+     - 5.7
+     - 15.6
+
+Every seed is monotonic, and C stays within 0.094 and 0.932 from 0.4 to 1.4 V. The following
+are not met yet. C(0.4 V) exceeds 0.15 at ff, where the pair's weak-inversion part of the width
+grows with temperature (0.155 at code 8, 0.168 at code 15), and in one seed (0.173). Settling
+after a 50 mV step exceeds 10 ns below about 15 uA of ITAIL (15.8 ns at ss, code 0) and in 10 of
+the 30 seeds. The wake takes 52.6 to 61.2 ns at ss, 1.62 V, against 33.8 ns at tt. The seeds
+spread C(VREF) with a sigma of 0.025; an estimate from the devices' matching puts most of it in
+the gain cell and the output mirrors.
 
 Band map
 --------
