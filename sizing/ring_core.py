@@ -13,18 +13,23 @@ ROOT = Path(__file__).resolve().parent.parent
 # starving current density of the ring: 30 uA into the w = 4.6 input diode
 DENSITY_UA_PER_UM = 6.5
 TARGET_MHZ = 810.0
-SCALES = np.round(np.arange(0.5, 3.51, 0.1), 2)
+SCALES = np.round(np.arange(1.0, 9.01, 0.25), 2)
+# stage switches at twice the first cut's 1.6 and 0.5 um, and a wire load near the mean of the
+# drawn ring nodes, which carry 4 to 9 fF each
+SWITCH = 2
+WIRE_FF = 5.0
+SLOW = 4.0
 
 HEADER = model_header("tt", "typical", 27, 1.8, "typical corner")
 
-STAGE = """.subckt stage in out vp vn vdd vss s=1
+STAGE = """.subckt stage in out vp vn vdd vss s=1 k={k}
 xps p vp vdd vdd sky130_fd_pr__pfet_01v8 w={4*s} l=0.5 ad={1.16*s} as={1.16*s} pd={8+0.58*s} ps={8+0.58*s}
-xpw out in p vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xnw out in q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpw out in p vdd sky130_fd_pr__pfet_01v8 w={1.6*k} l=0.15 ad={0.464*k} as={0.464*k} pd={3.2*k+0.58} ps={3.2*k+0.58}
+xnw out in q vss sky130_fd_pr__nfet_01v8 w={0.5*k} l=0.15 ad={0.145*k} as={0.145*k} pd={k+0.58} ps={k+0.58}
 xns q vn vss vss sky130_fd_pr__nfet_01v8 w={4*s} l=0.5 ad={1.16*s} as={1.16*s} pd={8+0.58*s} ps={8+0.58*s}
-cwo out vss 1.5f
+cwo out vss {wire}f
 .ends
-"""
+""".replace("{k}", str(SWITCH)).replace("{wire}", str(WIRE_FF))
 
 
 def delay_table(build):
@@ -40,9 +45,9 @@ xnd vn vn 0 0 sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9
 xnt vp vn 0 0 sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
 xpd vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
 vin a 0 pulse(0 {{vdd}} 1n 150p 150p 1.5n 3.3n)
-xdrive a b vp vn vdd 0 stage s=1.6
+xdrive a b vp vn vdd 0 stage s={SLOW}
 xdut b c vp vn vdd 0 stage s={scale:g}
-xload c d vp vn vdd 0 stage s=1.6
+xload c d vp vn vdd 0 stage s={SLOW}
 .control
 set num_threads=1
 tran 1p 8n
@@ -82,16 +87,17 @@ def main():
     delay = lambda s: at(table, s, 1)
     edge = lambda s: at(table, s, 2)
 
-    # slow chain: s1 and s2 set the separation, so they run at the table's mid scale
-    slow = 1.6
-    # f1 and s3 at the most current that keeps the separation above 200 ps, for about 15% of period
+    # slow chain: s1 and s2 set the separation; 2.5 times the first cut's 1.6, the current that
+    # the drawn nodes' wiring takes for about the first cut's delay
+    slow = SLOW
+    # f1 and s3 at the most current that keeps the separation above 180 ps, for about 15% of period
     # span, and their edges 50% longer than it, because a starved mixer half conducts over the
     # middle of its input edge only
     best = None
     for fast in SCALES:
         for last in SCALES:
             separation = 2 * delay(slow) + delay(last) - delay(fast)
-            if separation < 200e-12:
+            if separation < 180e-12:
                 continue
             if edge(fast) >= 1.5 * separation and edge(last) >= 1.5 * separation:
                 if best is None or fast + last > best[0] + best[1]:
@@ -99,8 +105,8 @@ def main():
     if best is None:
         sys.exit("no fast and s3 scale covers the separation")
     fast, last, separation = best
-    # nor: past the knee, where a further quarter of the unit buys less than 1.5% of delay
-    nor = min(s for s in SCALES if delay(s) / delay(s + 0.25) < 1.015)
+    # nor: past the knee, where a further quarter of the unit buys less than 1% of delay
+    nor = min(s for s in SCALES if delay(s) / delay(s + 0.25) < 1.010)
     # d path at 1.2 times the s3 current: its stacked nmos still leaves it slower than the slow mixer half
     nand = round(1.2 * last, 2)
 
