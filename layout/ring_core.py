@@ -18,16 +18,18 @@ LAYERS = {
 # finger counts, every other device is one finger
 FINGERS = {
     "xnd": 4, "xnt": 2, "xpd": 2, "xnfd": 2, "xnft": 2, "xpfd": 2, "xnsd": 2, "xnst": 2, "xpsd": 2,
-    "xf1ps": 4, "xf1ns": 4, "xs1ps": 6, "xs1ns": 6, "xs2ps": 6, "xs2ns": 6,
-    "xs3ps": 4, "xs3ns": 4, "xdps": 4, "xdns": 4, "xnorps": 6, "xnorns": 6,
+    "xf1ps": 2, "xf1ns": 2, "xs3ps": 2, "xs3ns": 2, "xs1ps": 4, "xs1ns": 4, "xs2ps": 4, "xs2ns": 4,
+    "xdps": 4, "xdns": 4, "xnorps": 4, "xnorns": 4,
+    "xf1pw": 2, "xs1pw": 2, "xs2pw": 2, "xs3pw": 2, "xnorpa": 2, "xnorpb": 2, "xnorna": 2,
+    "xdloadp": 2,
     "xmfps": 8, "xmsps": 8, "xmfns": 8, "xmsns": 8,
 }
 
 # starving slots of every stage tile, besides its two end dummies
-SLOTS = 6
+SLOTS = 4
 
 # the row, left to right, after the bias and power-down devices
-STAGES = ["mixer", "nor", "f1", "s1", "s2", "s3", "d"]
+STAGES = ["mixer", "f1", "nor", "d", "s3", "s2", "s1"]
 TILES = set(STAGES) - {"mixer"}
 
 # mixer starving pairs on the f1 tile's side of z, f for the fast half and s for the slow half;
@@ -59,8 +61,8 @@ ROW_TRACKS = {
 # met2 tracks of the channel, from the pmos side down, over the inner edges of both tap rings;
 # ring nodes that run side by side get an empty or static track between them
 TRACKS = [
-    ["enb", "clamp", "vp", "vpf", "vps", "s3"], ["end", "vn", "vns"], ["clampb", "z", "d"],
-    ["swb", "vnf"], ["sw", "f1", "s1"], ["en"], ["n", "s2"],
+    ["enb", "clamp", "vp", "vpf", "vps", "s3", "s1"], ["end", "vn", "vns"], ["clampb", "f1", "d"],
+    ["swb", "vnf"], ["sw", "n"], ["en"], ["z", "s2"],
 ]
 
 GRID = 0.005
@@ -110,6 +112,9 @@ class Island:
     @property
     def width(self):
         return snap(len(self.diffs) * SD + len(self.gates) * self.l)
+
+    def strip(self, net):
+        return self.diffs.index(net) * (SD + self.l) + SD / 2
 
     def mirrored(self, swap):
         flip = {"left": "right", "right": "left"}
@@ -161,6 +166,20 @@ def pair_island(kind, first, second, diffs):
     return Island(kind, first["w"], first["l"], diffs, [first["g"], second["g"]])
 
 
+def stack_island(devices, output, rail):
+    """Two series devices of two fingers each, the output device's pair round the output and the
+    rail device's round its source, so each gate net keeps its bar on one side."""
+    a, b = devices[output], devices[rail]
+    if FINGERS.get(output, 1) != 2 or FINGERS.get(rail, 1) != 2 or a["s"] != b["d"]:
+        sys.exit(f"{output} and {rail} are not a stack of two fingers each")
+    w = finger_width(output, a)
+    if finger_width(rail, b) != w:
+        sys.exit(f"{output} and {rail} differ in finger size")
+    kind = "p" if "pfet" in a["model"] else "n"
+    return Island(kind, w, a["l"], [a["s"], a["d"], a["s"], b["s"], b["d"]],
+                  [a["g"], a["g"], b["g"], b["g"]])
+
+
 def tile_islands(devices, stage, kind):
     """Starving device outside, switches and clamp beside the channel."""
     prefix = "x" + stage
@@ -168,9 +187,9 @@ def tile_islands(devices, stage, kind):
     if stage == "nor" and "xnorpb" in devices:
         a, b = devices[f"xnor{kind}a"], devices[f"xnor{kind}b"]
         if kind == "p":
-            inner = [pair_island(kind, a, b, [a["s"], a["d"], b["d"]])]
+            inner = [stack_island(devices, "xnorpb", "xnorpa")]
         else:
-            inner = [pair_island(kind, a, b, [a["s"], a["d"], b["s"]])]
+            inner = [pair_island(kind, b, a, [b["s"], b["d"], a["s"]])]
     elif stage == "nor":
         inner = [device_island(devices, f"xnor{kind}a")]
     elif stage == "d":
@@ -228,6 +247,7 @@ class Layout:
         self.base = {}
         self.outer = {}
         self.row_track = {}
+        self.row_nets = {kind: {net for nets in ROW_TRACKS[kind] for net in nets} for kind in "pn"}
         self.left, self.right = 1e9, -1e9
 
     def rect(self, layer, x1, y1, x2, y2, kind=None):
@@ -286,8 +306,14 @@ class Layout:
                 rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, self.outer[kind] + 0.2 - base)
                 continue
             rect("li1", xc - 0.085, bottom - 0.08, xc + 0.085, bottom + span + 0.08)
+            # met1 covers only the end of the strip that faces its track, so the met1 of a drain
+            # and of its sources never run side by side
             mcons = int((span + 0.16 - CUT) / 0.36 + 1e-6) + 1
             first = snap(w / 2 - (mcons - 1) * 0.18)
+            keep = 1 if w < 1.2 else (mcons + 1) // 2
+            if sub == "inner" and (net in self.row_nets[kind] or net == supply):
+                first = snap(first + (mcons - keep) * 0.36)
+            mcons = keep
             for row in range(mcons):
                 self.cut("mcon", xc, base + first + row * 0.36, kind)
             self.stub(net, xc, base + first - CUT / 2 - 0.06,
@@ -496,12 +522,21 @@ def draw(cell_name, netlist):
     for name, group in groups:
         if name in TILES:
             x = end + max(gap(group[kind][0][0]) for kind in "pn")
+            outputs = {}
             for kind in "pn":
                 starving = group[kind][0][0]
                 end = layout.island(snap(x), starving, "outer")
                 position = x + INNER_OFFSET - NARROW_GAP
-                for island in group[kind][1]:
-                    position = layout.island(snap(position + gap(island)), island, "inner")
+                for index, island in enumerate(group[kind][1]):
+                    start = position + gap(island)
+                    # the nmos switch's output strip lines up under the pmos one, so that both
+                    # output stubs and both input heads share their x
+                    shared = [net for net in island.diffs if net in outputs]
+                    if index == 0 and shared:
+                        start = outputs[shared[0]] - island.strip(shared[0])
+                    if kind == "p" and index == 0:
+                        outputs = {net: start + island.strip(net) for net in island.diffs}
+                    position = layout.island(snap(start), island, "inner")
                 if position + HEAD + 0.185 > end + NARROW_GAP - INNER_OFFSET:
                     sys.exit(f"the {name} tile's switches are wider than its starving device")
             continue
