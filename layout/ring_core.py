@@ -20,7 +20,7 @@ FINGERS = {
     "xnd": 4, "xnt": 2, "xpd": 2, "xnfd": 2, "xnft": 2, "xpfd": 2, "xnsd": 2, "xnst": 2, "xpsd": 2,
     "xf1ps": 2, "xf1ns": 2, "xs3ps": 2, "xs3ns": 2, "xs1ps": 4, "xs1ns": 4, "xs2ps": 4, "xs2ns": 4,
     "xdps": 4, "xdns": 4, "xnorps": 4, "xnorns": 4,
-    "xf1pw": 2, "xs1pw": 2, "xs2pw": 2, "xs3pw": 2, "xnorpa": 2, "xnorpb": 2, "xnorna": 2,
+    "xf1pw": 2, "xs1pw": 2, "xs2pw": 2, "xs3pw": 2, "xnorpa": 2, "xnorpb": 2,
     "xdloadp": 2,
     "xmfps": 8, "xmsps": 8, "xmfns": 8, "xmsns": 8,
 }
@@ -108,6 +108,7 @@ class Island:
         nets = [net for net in dict.fromkeys(gates) if net != SUPPLY[kind]]
         sides = ["right"] if len(nets) == 1 else ["left", "right"]
         self.heads = heads or {net: ("inner", side) for net, side in zip(nets, sides)}
+        self.link = None
 
     @property
     def width(self):
@@ -176,32 +177,47 @@ def stack_island(devices, output, rail):
     if finger_width(rail, b) != w:
         sys.exit(f"{output} and {rail} differ in finger size")
     kind = "p" if "pfet" in a["model"] else "n"
-    return Island(kind, w, a["l"], [a["s"], a["d"], a["s"], b["s"], b["d"]],
-                  [a["g"], a["g"], b["g"], b["g"]])
+    return Island(kind, w, a["l"], [b["d"], b["s"], a["s"], a["d"], a["s"]],
+                  [b["g"], b["g"], a["g"], a["g"]])
+
+
+def clamp_island(devices, name, side):
+    """An output clamp beside the switch that drives the same output, its drain strip facing the
+    switch and joined to it on met1, so the output takes one stub to the channel, not two. Its
+    gate head sits on the far side of the island, off that join."""
+    device = devices[name]
+    island = device_island(devices, name)
+    if side == "left":
+        island.diffs = island.diffs[::-1]
+    island.heads = {device["g"]: ("outer", "right")}
+    island.link = device["d"]
+    return island
 
 
 def tile_islands(devices, stage, kind):
     """Starving device outside, switches and clamp beside the channel."""
     prefix = "x" + stage
     outer = [starving_island(devices, f"{prefix}{kind}s")]
+    clamp = {"nor": "xcln", "d": "xcld"}.get(stage, "xcl" + stage)
     if stage == "nor" and "xnorpb" in devices:
         a, b = devices[f"xnor{kind}a"], devices[f"xnor{kind}b"]
         if kind == "p":
             inner = [stack_island(devices, "xnorpb", "xnorpa")]
         else:
-            inner = [pair_island(kind, b, a, [b["s"], b["d"], a["s"]])]
-    elif stage == "nor":
-        inner = [device_island(devices, f"xnor{kind}a")]
+            inner = [clamp_island(devices, clamp, "left"),
+                     pair_island(kind, a, b, [a["s"], a["d"], b["s"]])]
     elif stage == "d":
         a, b = devices[f"xd{kind}a"], devices[f"xd{kind}b"]
         if kind == "p":
             inner = [pair_island(kind, a, b, [a["s"], a["d"], b["s"]])]
         else:
-            inner = [pair_island(kind, a, b, [a["d"], a["s"], b["s"]])]
+            inner = [clamp_island(devices, clamp, "left"),
+                     pair_island(kind, a, b, [a["d"], a["s"], b["s"]])]
     else:
-        inner = [device_island(devices, f"{prefix}{kind}w")]
-    if kind == "n":
-        inner.append(device_island(devices, {"nor": "xcln", "d": "xcld"}.get(stage, "xcl" + stage)))
+        switch = "xnor" + kind + "a" if stage == "nor" else prefix + kind + "w"
+        inner = [device_island(devices, switch)]
+        if kind == "n":
+            inner.insert(0, clamp_island(devices, clamp, "left"))
     return outer, inner
 
 
@@ -217,7 +233,9 @@ def mixer_islands(devices, kind):
     if 4 * len(MIXER_SIDE) != FINGERS[slow_name] + FINGERS[fast_name]:
         sys.exit("the mixer side pattern does not hold the fingers of both halves")
     halves = {"s": slow, "f": fast}
-    fast_left = STAGES.index("f1") < STAGES.index("mixer")
+    # the slow switch faces the stage tiles, because s3 has the longer run and the larger share
+    # of the period
+    fast_left = STAGES.index("s3") > STAGES.index("mixer")
     pattern = MIXER_SIDE if fast_left else MIXER_SIDE.translate(str.maketrans("fs", "sf"))
     diffs, gates = [supply, supply], [supply]
     for half in pattern:
@@ -235,7 +253,7 @@ def mixer_islands(devices, kind):
     switch = pair_island(kind, a, b, [a["s"], a["d"], b["s"]])
     if a["d"] != b["d"] or a["w"] != b["w"] or a["l"] != b["l"]:
         sys.exit("mixer switches are not a mirrored pair")
-    inner = [switch] + ([device_island(devices, "xclz")] if kind == "n" else [])
+    inner = [switch] + ([clamp_island(devices, "xclz", "right")] if kind == "n" else [])
     return [left, right], inner
 
 
@@ -243,6 +261,7 @@ class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.stubs = []
+        self.links = []
         self.origin = {"p": 0.0, "n": 0.0}
         self.base = {}
         self.outer = {}
@@ -316,6 +335,10 @@ class Layout:
             mcons = keep
             for row in range(mcons):
                 self.cut("mcon", xc, base + first + row * 0.36, kind)
+            if net == island.link:
+                self.links.append((net, xc, base + first - CUT / 2 - 0.06,
+                                   base + first + CUT / 2 + 0.06, kind))
+                continue
             self.stub(net, xc, base + first - CUT / 2 - 0.06,
                       base + first + (mcons - 1) * 0.36 + CUT / 2 + 0.06, kind)
 
@@ -458,6 +481,11 @@ class Layout:
                 kind = "p" if (net, "p") in over else "n" if (net, "n") in over else None
                 y = self.y(over[(net, kind)], kind) if kind else channel[net]
                 self.label(net, stubs[0][0], y, "met2_label")
+        for net, x, y_in, y_out, kind in self.links:
+            target = min((stub for stub in self.stubs if stub[0] == net and stub[4] == kind),
+                         key=lambda stub: abs(stub[1] - x))
+            self.metal.append((net, min(x, target[1]) - 0.115, min(self.y(y_in, kind), self.y(y_out, kind)),
+                               max(x, target[1]) + 0.115, max(self.y(y_in, kind), self.y(y_out, kind))))
         for _, x1, y1, x2, y2 in self.metal:
             self.rect("met1", x1, y1, x2, y2)
         return spans
@@ -480,6 +508,16 @@ class Layout:
                 if other != net and v1 < y2 + 0.1399 and y1 < v2 + 0.1399:
                     faults.append(f"met1 of {net} and {other} too close at x = {x1:.3f}")
         return faults
+
+
+def places(islands, position):
+    """Left edges of islands set one after another from position."""
+    starts = []
+    for island in islands:
+        position += gap(island)
+        starts.append(position)
+        position += island.width
+    return starts
 
 
 def gap(island):
@@ -522,20 +560,22 @@ def draw(cell_name, netlist):
     for name, group in groups:
         if name in TILES:
             x = end + max(gap(group[kind][0][0]) for kind in "pn")
-            outputs = {}
+            rows = {kind: group[kind][1] for kind in "pn"}
+            starts = {kind: places(rows[kind], x + INNER_OFFSET - NARROW_GAP) for kind in "pn"}
+
+            # the nmos switch's output strip lines up under the pmos one, so that both output
+            # stubs and both input heads share their x
+            pmos = rows["p"][0]
+            index, nmos = next((index, island) for index, island in enumerate(rows["n"])
+                               if island.link is None)
+            output = next(net for net in nmos.diffs if net in pmos.diffs)
+            shift = (starts["p"][0] + pmos.strip(output)) - (starts["n"][index] + nmos.strip(output))
+            moved = "n" if shift > 0 else "p"
+            starts[moved] = [start + abs(shift) for start in starts[moved]]
+
             for kind in "pn":
-                starving = group[kind][0][0]
-                end = layout.island(snap(x), starving, "outer")
-                position = x + INNER_OFFSET - NARROW_GAP
-                for index, island in enumerate(group[kind][1]):
-                    start = position + gap(island)
-                    # the nmos switch's output strip lines up under the pmos one, so that both
-                    # output stubs and both input heads share their x
-                    shared = [net for net in island.diffs if net in outputs]
-                    if index == 0 and shared:
-                        start = outputs[shared[0]] - island.strip(shared[0])
-                    if kind == "p" and index == 0:
-                        outputs = {net: start + island.strip(net) for net in island.diffs}
+                end = layout.island(snap(x), group[kind][0][0], "outer")
+                for island, start in zip(rows[kind], starts[kind]):
                     position = layout.island(snap(start), island, "inner")
                 if position + HEAD + 0.185 > end + NARROW_GAP - INNER_OFFSET:
                     sys.exit(f"the {name} tile's switches are wider than its starving device")
