@@ -16,14 +16,38 @@ CORNERS = {
     "ff": ("ff", "low", "low", 85, 1.98),
 }
 
-# targets
-IREF = 10e-6
-K = 4
-GMID_PAIR = 20.0
-L_PAIR = 0.5
-GMID_LOOP_PMOS = 10.0
-L_LOOP_PMOS = 0.5
-I_BUFFER = 20e-6
+# reference core
+I_SENSE = 8e-6
+SENSE_DENSITY = 0.6e-6
+L_SENSE = 1.0
+SINK_RATIO = 0.4
+L_SINK = 2.0
+L_FOLLOW = 0.35
+FOLLOW_STEP = 5.0
+DRIVE_MIN = 0.15
+HEADER_DROP = 0.02
+W_RES = 0.69
+UNIT_W = 1.0
+UNIT_L = 0.5
+UNIT_CURRENT = 1.3e-6
+BUFFER_UNITS = 16
+
+# cascode of the buffer
+I_COPY = 2e-6
+L_COPY = 0.5
+W_CASCODE_DIODE = 0.84
+L_CASCODE_DIODE = 4.0
+GMID_CASCODE = 15.0
+L_CASCODE = 0.35
+BUFFER_VDS_MIN = 0.15
+
+# start-up leg
+I_PULL_TT = 3.5e-6
+W_CUT = 2.0
+L_CUT = 0.5
+CUT_MARGIN = 3.0
+
+# band dac
 GMID_DAC = 11.5
 L_DAC = 0.5
 W_FINGER = 2.5
@@ -32,12 +56,6 @@ W_FINGER_MAX = 3.4
 GMID_SPLIT = 11.0
 L_SPLIT = 1.0
 SPLIT_INSTANCES = 5
-W_RES = 0.69
-I_STARTUP_TT = 5e-6
-W_CUT = 3.0
-START_LEVEL_MAX = 0.2
-L_SINK = 2.0
-L_KICK = 0.5
 IRING_CODE8 = 30e-6
 ITAIL_CODE8 = 20e-6
 STEP_OUTER = 0.088
@@ -93,22 +111,23 @@ def interpolate(x, xs, ys):
     return float(np.interp(x, np.asarray(xs)[order], np.asarray(ys)[order]))
 
 
-def gm_over_id(model, length, polarity, width=1.0, corner="tt"):
-    """Current density (A/um) and gm/ID of one device with source and body at the rail."""
+def gm_over_id(model, length, polarity, width=1.0, corner="tt", vds=0.4):
+    """Current per um of width, gate-source voltage and gm/ID of one device with its body at its
+    source."""
     sign = 1 if polarity == "n" else -1
     body = mos("xm", "d", "g", "0", "0", model, width, length)
-    body += f"vd d 0 {0.4 * sign}\nvg g 0 0\n"
-    control = (f"dc vg 0 {1.3 * sign} {0.005 * sign}\n"
+    body += f"vd d 0 {vds * sign}\nvg g 0 0\n"
+    control = (f"dc vg 0 {1.3 * sign} {0.002 * sign}\n"
                "let vgs = abs(v(g))\nlet id = abs(i(vd))\nlet gmid = abs(deriv(id) / id)")
-    vgs, current, gmid = simulate(f"gmid_{model}_{length}_{width}", corner, body, control,
+    vgs, current, gmid = simulate(f"gmid_{model}_{length}_{width}_{vds}", corner, body, control,
                                   ["vgs", "id", "gmid"])
     density = current / width
-    keep = (density > 1e-10) & (vgs > 0.1)
+    keep = (density > 1e-11) & (vgs > 0.05)
     return vgs[keep], density[keep], gmid[keep]
 
 
-def density_at(model, length, polarity, target, width=1.0):
-    vgs, density, gmid = gm_over_id(model, length, polarity, width)
+def density_at(model, length, polarity, target, width=1.0, corner="tt"):
+    vgs, density, gmid = gm_over_id(model, length, polarity, width, corner)
     # the weak-inversion plateau comes first, so search from the strong end
     above = np.nonzero(gmid >= target)[0]
     if above.size == 0:
@@ -117,90 +136,171 @@ def density_at(model, length, polarity, target, width=1.0):
     return density[k], vgs[k]
 
 
+def vgs_at(model, length, polarity, density, corner="tt"):
+    vgs, table, _ = gm_over_id(model, length, polarity, 1.0, corner)
+    return float(np.interp(np.log(density), np.log(table), vgs))
+
+
+def density_at_vgs(model, length, polarity, level, corner="tt", vds=0.4):
+    vgs, table, _ = gm_over_id(model, length, polarity, 1.0, corner, vds)
+    return float(np.exp(np.interp(level, vgs, np.log(table))))
+
+
+def resistor_fits():
+    """res_high_po resistance per um and end resistance at each corner."""
+    lengths = [20.0, 40.0, 80.0, 160.0, 320.0]
+    fits = {}
+    for corner in CORNERS:
+        body = "va a 0 1\n"
+        for k, length in enumerate(lengths):
+            body += f"vm{k} a r{k} 0\nxr{k} r{k} 0 0 sky130_fd_pr__res_high_po w={W_RES} l={length}\n"
+        control = "op\nlet r = vector(5)\n" + "".join(f"let r[{k}] = 1 / i(vm{k})\n" for k in range(len(lengths)))
+        (resistance,) = simulate("res", corner, body, control, ["r"])
+        fits[corner] = np.polyfit(lengths, resistance, 1)
+    return fits
+
+
 def main():
     print("itaro_bias sizes (tt, 1.8 V, 27 C unless stated)")
 
-    # beta multiplier pair
-    density, vgs = density_at("nfet_01v8", L_PAIR, "n", GMID_PAIR)
-    w_pair = round(IREF / density, 1)
-    print(f"pair unit  nfet_01v8 w={w_pair} l={L_PAIR}  gm/id = {GMID_PAIR:.0f} at "
-          f"{density * 1e6:.3f} uA/um, vgs = {vgs:.3f} V")
+    # sense device, whose vsg across the resistor sets the reference
+    fits = resistor_fits()
+    r_nominal = {c: np.polyval(fits[c], 160.0) for c in CORNERS}
+    vsg = {c: vgs_at("pfet_01v8_lvt", L_SENSE, "p", SENSE_DENSITY, c) for c in CORNERS}
+    vsg_sense = vsg["tt"]
+    i_sink = SINK_RATIO * I_SENSE
+    w_sense = round(i_sink / SENSE_DENSITY * L_SENSE, 1)
+    share = {c: vsg[c] / r_nominal[c] / (vsg_sense / r_nominal["tt"]) for c in ("ss", "ff")}
+    print(f"sense pfet_01v8_lvt w={w_sense} l={L_SENSE}  {SENSE_DENSITY * 1e6:.3f} uA/um, vsg = "
+          f"{vsg_sense:.3f} V (ss {vsg['ss']:.3f}, ff {vsg['ff']:.3f}); vsg/r at ss {share['ss']:.2f}, "
+          f"at ff {share['ff']:.2f} of tt")
 
-    body = mos("xm1", "g", "g", "0", "0", "nfet_01v8", w_pair, L_PAIR)
-    body += f"iref 0 g {IREF}\n"
-    for k in range(K):
-        body += mos(f"xm2{k}", "d", "g", "s", "0", "nfet_01v8", w_pair, L_PAIR)
-    body += "vd d 0 0.8\nvs s 0 0\n"
-    control = "dc vs 0 0.1 0.0005\nlet vsource = v(s)\nlet i2 = -i(vd)"
-    vsource, i2 = simulate("pair", "tt", body, control, ["vsource", "i2"])
-    vs_at_iref = interpolate(IREF, i2, vsource)
-    r_loop = vs_at_iref / IREF
-    print(f"loop resistor target {r_loop / 1e3:.2f} kOhm  from vs = {vs_at_iref * 1e3:.1f} mV "
-          f"for {IREF * 1e6:.0f} uA in {K} pair units")
+    slope, offset = fits["tt"]
+    l_res = round((vsg_sense / I_SENSE - offset) / slope, 1)
+    print(f"sense resistor res_high_po w={W_RES}, {slope:.1f} Ohm/um + {offset:.0f} Ohm, first "
+          f"l={l_res} for {vsg_sense / I_SENSE / 1e3:.1f} kOhm")
 
-    # res_high_po length
-    lengths = [2.0, 4.0, 8.0, 16.0, 32.0]
-    body = "va a 0 1\n"
-    for k, length in enumerate(lengths):
-        body += f"vm{k} a r{k} 0\nxr{k} r{k} 0 0 sky130_fd_pr__res_high_po w={W_RES} l={length}\n"
-    control = "op\nlet r = vector(5)\n" + "".join(f"let r[{k}] = 1 / i(vm{k})\n" for k in range(len(lengths)))
-    (resistance,) = simulate("res", "tt", body, control, ["r"])
-    slope, offset = np.polyfit(lengths, resistance, 1)
+    # nmos reference unit, its diode and the sink of the sense device
+    v_unit = vgs_at("nfet_01v8_lvt", UNIT_L, "n", UNIT_CURRENT / UNIT_W)
+    vgs, table, gmid = gm_over_id("nfet_01v8_lvt", UNIT_L, "n")
+    gmid_unit = float(np.interp(v_unit, vgs, gmid))
+    diode_units = round(I_SENSE / UNIT_CURRENT)
+    print(f"reference unit nfet_01v8_lvt w={UNIT_W} l={UNIT_L}  {UNIT_CURRENT * 1e6:.2f} uA, "
+          f"vgs = {v_unit:.3f} V, gm/id = {gmid_unit:.1f}; diode {diode_units} units, "
+          f"buffer {BUFFER_UNITS} units ({BUFFER_UNITS * UNIT_CURRENT * 1e6:.1f} uA)")
+    w_sink = round(i_sink / 2 / density_at_vgs("nfet_01v8_lvt", L_SINK, "n", v_unit), 1)
+    print(f"sink nfet_01v8_lvt 2 x w={w_sink} l={L_SINK}  {i_sink * 1e6:.2f} uA at the unit's vgs")
 
-    def res_length(target):
-        return round((target - offset) / slope, 2)
+    # buffer cascode and its gate
+    w_copy = round(I_COPY / density_at_vgs("pfet_01v8_lvt", L_COPY, "p", vsg_sense), 2)
+    d_cascode, v_cascode = density_at("nfet_01v8_lvt", L_CASCODE, "n", GMID_CASCODE)
+    w_cascode = round(BUFFER_UNITS * UNIT_CURRENT / d_cascode, 1)
+    print(f"cascode gate: copy pfet_01v8_lvt w={w_copy} l={L_COPY} ({I_COPY * 1e6:.0f} uA) into "
+          f"nfet_01v8 w={W_CASCODE_DIODE} l={L_CASCODE_DIODE}; cascode nfet_01v8_lvt w={w_cascode} "
+          f"l={L_CASCODE} at gm/id = {GMID_CASCODE:.0f}")
 
-    l_loop = res_length(r_loop)
-    print(f"loop resistor res_high_po w={W_RES} l={l_loop}  {slope:.1f} Ohm/um + {offset:.0f} Ohm")
-
-    # loop pmos mirror
-    density, vgs = density_at("pfet_01v8", L_LOOP_PMOS, "p", GMID_LOOP_PMOS)
-    w_loop_pmos = round(IREF / density, 1)
-    print(f"loop mirror pfet_01v8 w={w_loop_pmos} l={L_LOOP_PMOS}  gm/id = {GMID_LOOP_PMOS:.0f} at "
-          f"{density * 1e6:.3f} uA/um, vsg = {vgs:.3f} V")
-
-    # dac pmos density, every dac device made of fingers near one width
+    # dac reference, buffer and splitter
+    i_buffer = BUFFER_UNITS * UNIT_CURRENT
     density_dac, vgs = density_at("pfet_01v8", L_DAC, "p", GMID_DAC, W_FINGER)
-    fingers_ref = round(I_BUFFER / (density_dac * W_FINGER))
+    fingers_ref = round(i_buffer / (density_dac * W_FINGER))
     print(f"dac reference pfet_01v8 {fingers_ref} x w={W_FINGER} l={L_DAC}  gm/id = {GMID_DAC} at "
           f"{density_dac * 1e6:.3f} uA/um in a {W_FINGER} um finger, vsg = {vgs:.3f} V")
-    print(f"buffer nfet_01v8 2 x pair unit  {I_BUFFER * 1e6:.0f} uA from twice the pair current")
-
-    # splitter: five equal instances, gate at vss while running, three for IRING and two for ITAIL
     density_split, vgs = density_at("pfet_01v8", L_SPLIT, "p", GMID_SPLIT)
     w_split = round((IRING_CODE8 + ITAIL_CODE8) / SPLIT_INSTANCES / density_split, 2)
+    w_replica = round(i_buffer / density_split, 1)
     print(f"splitter pfet_01v8 {SPLIT_INSTANCES} x w={w_split} l={L_SPLIT}  gm/id = {GMID_SPLIT} at "
-          f"{density_split * 1e6:.3f} uA/um at code 8, vsg = {vgs:.3f} V")
+          f"{density_split * 1e6:.3f} uA/um at code 8, vsg = {vgs:.3f} V; replica w={w_replica} at the "
+          f"same density")
 
-    # loop current at each corner, from the core alone started in its running state
-    loop_current = {}
-    loop_gate = {}
+    # start-up pull-up length
+    start_lengths = [1.0, 2.0, 4.0, 8.0]
+    pull = {}
     for corner in CORNERS:
         body = "vdd vdd 0 {vdd}\n"
-        body += mos("xm1", "n", "n", "0", "0", "nfet_01v8", w_pair, L_PAIR)
-        for k in range(K):
-            body += mos(f"xm2{k}", "p", "n", "s", "0", "nfet_01v8", w_pair, L_PAIR)
-        body += f"xr s 0 0 sky130_fd_pr__res_high_po w={W_RES} l={l_loop}\n"
-        body += mos("xp1", "p", "p", "vdd", "vdd", "pfet_01v8", w_loop_pmos, L_LOOP_PMOS)
-        body += "vm nm n 0\n" + mos("xp2", "nm", "p", "vdd", "vdd", "pfet_01v8", w_loop_pmos, L_LOOP_PMOS)
-        body += f".ic v(n)=0.6 v(p)={vdd_of(corner) - 1.0:.2f}\n"
-        control = ("let iloop = -1\nlet vgate = -1\ntran 0.1n 300n uic\n"
-                   "meas tran iloop avg i(vm) from=250n to=300n\n"
-                   "meas tran vgate avg v(n) from=250n to=300n")
-        current, gate = simulate("loop", corner, body, control, ["iloop", "vgate"])
-        if current[0] < 1e-6 or gate[0] <= 0:
-            sys.exit(f"bias.py: the loop core at {corner} sits at {current[0] * 1e6:.3f} uA")
-        loop_current[corner] = current[0]
-        loop_gate[corner] = gate[0]
-    print("loop current " + ", ".join(f"{c} {loop_current[c] * 1e6:.2f} uA at loop_n = {loop_gate[c]:.3f} V"
-                                      for c in CORNERS))
+        for k, length in enumerate(start_lengths):
+            body += f"vm{k} d{k} 0 0\n" + mos(f"xp{k}", f"d{k}", "0", "vdd", "vdd", "pfet_01v8", 0.42, length)
+        control = ("op\nlet ip = vector(%d)\n" % len(start_lengths)
+                   + "".join(f"let ip[{k}] = i(vm{k})\n" for k in range(len(start_lengths))))
+        (pull[corner],) = simulate("pullup", corner, body, control, ["ip"])
+    l_pull = round(float(np.exp(interpolate(np.log(I_PULL_TT), np.log(pull["tt"]), np.log(start_lengths)))), 1)
+
+    def pull_up(corner):
+        return float(np.exp(interpolate(np.log(l_pull), np.log(start_lengths), np.log(pull[corner]))))
+
+    print(f"start-up pull-up pfet_01v8 w=0.42 l={l_pull}  "
+          + ", ".join(f"{c} {pull_up(c) * 1e6:.2f} uA" for c in CORNERS))
+
+    # the core at each corner, started in its running state
+    def core(corner, l_res, w_follow):
+        text = "vdd vdd 0 {vdd}\nven en 0 {vdd}\nven_n en_n 0 0\n"
+        text += mos("xheader", "top", "en_n", "vdd", "vdd", "pfet_01v8", 4, 0.35)
+        text += f"xres top sense 0 sky130_fd_pr__res_high_po w={W_RES} l={l_res}\n"
+        text += mos("xsense", "drive", "sense", "top", "vdd", "pfet_01v8_lvt", w_sense, L_SENSE)
+        text += mos("xfollow", "follow", "drive", "sense", "sense", "pfet_01v8_lvt", w_follow, L_FOLLOW)
+        text += mos("xswitch", "ref", "en", "follow", "0", "nfet_01v8", 4, 0.15)
+        text += "vcore ref ref_n 0\n"
+        for k in range(diode_units):
+            text += mos(f"xdiode{k}", "ref_n", "ref_n", "0", "0", "nfet_01v8_lvt", UNIT_W, UNIT_L)
+        for k in range(2):
+            text += mos(f"xsink{k}", "drive", "ref_n", "0", "0", "nfet_01v8_lvt", w_sink, L_SINK)
+        text += mos("xcopy_switch", "copy", "en_n", "top", "vdd", "pfet_01v8", 1, 0.35)
+        text += mos("xcopy", "cascode", "sense", "copy", "vdd", "pfet_01v8_lvt", w_copy, L_COPY)
+        text += mos("xcascode_diode", "cascode", "cascode", "0", "0", "nfet_01v8", W_CASCODE_DIODE,
+                    L_CASCODE_DIODE)
+        for k in range(BUFFER_UNITS):
+            text += mos(f"xbuffer{k}", "buffer", "ref_n", "0", "0", "nfet_01v8_lvt", UNIT_W, UNIT_L)
+        text += mos("xcascode", "dac", "cascode", "buffer", "0", "nfet_01v8_lvt", w_cascode, L_CASCODE)
+        text += "vbuffer dac_p dac 0\n"
+        for k in range(fingers_ref):
+            text += mos(f"xref{k}", "dac_d", "dac_p", "vdd", "vdd", "pfet_01v8", W_FINGER, L_DAC)
+        text += mos("xreplica", "dac_p", "0", "dac_d", "vdd", "pfet_01v8", w_replica, L_SPLIT)
+        text += mos("xcut", "start", "cascode", "0", "0", "nfet_01v8_lvt", W_CUT, L_CUT)
+        text += "vstart start 0 0.3\n"
+        text += f".nodeset v(drive)={vdd_of(corner) / 2:.2f} v(ref_n)=0.5 v(sense)={vdd_of(corner) - 0.6:.2f}\n"
+        return text
+
+    def run_core(corner, l_res, w_follow):
+        control = ("op\nlet icore = i(vcore)\nlet ibuffer = i(vbuffer)\nlet icut = -i(vstart)\n"
+                   "let vdrive = v(drive)\nlet vfollow = v(sense) - v(follow)\n"
+                   "let vbuffer = v(buffer)\nlet vcascode = v(dac) - v(buffer)\nlet vsense = v(top) - v(sense)")
+        names = ["icore", "ibuffer", "icut", "vdrive", "vfollow", "vbuffer", "vcascode", "vsense"]
+        values = simulate("core", corner, core(corner, l_res, w_follow), control, names)
+        return {name: float(value[0]) for name, value in zip(names, values)}
+
+    # The resistor is trimmed to the core's own vsg at tt, which sits above the table's because
+    # the sinks see more drain voltage than the table does.
+    w_follow = FOLLOW_STEP
+    for _ in range(3):
+        while run_core("ss", l_res, w_follow)["vdrive"] < DRIVE_MIN:
+            w_follow += FOLLOW_STEP
+            if w_follow > 20 * FOLLOW_STEP:
+                sys.exit("bias.py: no follower width holds the drive node above vss at ss")
+        for _ in range(3):
+            l_res = round((run_core("tt", l_res, w_follow)["vsense"] / I_SENSE - offset) / slope, 1)
+    print(f"sense resistor res_high_po w={W_RES} l={l_res}  trimmed to {I_SENSE * 1e6:.0f} uA at tt in the core")
+    print(f"follower pfet_01v8_lvt w={w_follow} l={L_FOLLOW}, body at its source, widened in {FOLLOW_STEP} um "
+          f"steps until the drive node sits {DRIVE_MIN} V above vss at ss")
+    state = {corner: run_core(corner, l_res, w_follow) for corner in CORNERS}
+    for corner in CORNERS:
+        s = state[corner]
+        print(f"core at {corner}: resistor {s['icore'] * 1e6:.2f} uA (vsg {s['vsense']:.3f} V), buffer "
+              f"{s['ibuffer'] * 1e6:.2f} uA; drive {s['vdrive']:.3f} V, follower vsd {s['vfollow']:.3f} V, "
+              f"buffer vds {s['vbuffer']:.3f} V, cascode vds {s['vcascode']:.3f} V; cut "
+              f"{s['icut'] * 1e6:.1f} uA against a {pull_up(corner) * 1e6:.2f} uA pull-up")
+        if s["vdrive"] < 0.8 * DRIVE_MIN or min(s["vbuffer"], s["vcascode"]) < 0.6 * BUFFER_VDS_MIN:
+            sys.exit(f"bias.py: the core at {corner} runs out of headroom")
+        if s["icut"] < CUT_MARGIN * pull_up(corner):
+            sys.exit(f"bias.py: the cut at {corner} does not outrun the pull-up {CUT_MARGIN} times")
+    for corner in ("ss", "ff"):
+        print(f"buffer current at {corner}: {state[corner]['ibuffer'] / state['tt']['ibuffer']:.3f} of tt")
 
     def reference(corner):
-        scale = loop_current[corner] / loop_current["tt"]
         text = "vdd vdd 0 {vdd}\n"
         for k in range(fingers_ref):
-            text += mos(f"xref{k}", "pd", "pd", "vdd", "vdd", "pfet_01v8", W_FINGER, L_DAC)
-        text += f"ib pd 0 {I_BUFFER * scale}\n"
+            text += mos(f"xref{k}", "rd", "pd", "vdd", "vdd", "pfet_01v8", W_FINGER, L_DAC)
+        text += mos("xreplica", "pd", "0", "rd", "vdd", "pfet_01v8", w_replica, L_SPLIT)
+        text += f"ib pd 0 {state[corner]['ibuffer']}\n"
+        scale = state[corner]["ibuffer"] / state["tt"]["ibuffer"]
         text += f"isum vdd s {(IRING_CODE8 + ITAIL_CODE8) * scale}\nvout out 0 0.7\n"
         for k in range(SPLIT_INSTANCES):
             text += mos(f"xs{k}", "out", "0", "s", "vdd", "pfet_01v8", w_split, L_SPLIT)
@@ -284,47 +384,6 @@ def main():
               f"of ring and tail together")
         if ring_range < RANGE_MIN:
             sys.exit(f"bias.py: the range at {corner} falls below {RANGE_MIN}")
-
-    # start-up leg: pull-up against the cut device, and what the kick devices carry
-    start_lengths = [1.0, 2.0, 4.0, 8.0, 16.0]
-    currents = {}
-    for corner in CORNERS:
-        body = "vdd vdd 0 {vdd}\n"
-        for k, length in enumerate(start_lengths):
-            body += f"vm{k} d{k} 0 0\n" + mos(f"xp{k}", f"d{k}", "0", "vdd", "vdd", "pfet_01v8",
-                                              0.42, length)
-        control = ("op\nlet ip = vector(%d)\n" % len(start_lengths)
-                   + "".join(f"let ip[{k}] = i(vm{k})\n" for k in range(len(start_lengths))))
-        (currents[corner],) = simulate("pullup", corner, body, control, ["ip"])
-    l_start = round(float(np.exp(interpolate(np.log(I_STARTUP_TT), np.log(currents["tt"]),
-                                             np.log(start_lengths)))), 1)
-
-    def pull_up(corner):
-        return float(np.exp(interpolate(np.log(l_start), np.log(start_lengths), np.log(currents[corner]))))
-
-    spread = ", ".join(f"{c} {pull_up(c) * 1e6:.2f} uA" for c in CORNERS)
-    print(f"start-up pull-up pfet_01v8 w=0.42 l={l_start}  {spread}")
-
-    for corner in CORNERS:
-        body = "vdd vdd 0 {vdd}\nvcut cd 0 0\n"
-        body += f"vgate g 0 {loop_gate[corner]}\n"
-        body += mos("xcut", "cd", "g", "0", "0", "nfet_01v8_lvt", W_CUT, 0.5)
-        control = "dc vcut 0 0.6 0.002\nlet vds = v(cd)\nlet icut = -i(vcut)"
-        vds, cut = simulate("cut", corner, body, control, ["vds", "icut"])
-        if cut.max() < pull_up(corner):
-            sys.exit(f"bias.py: the cut device at {corner} never outruns the pull-up")
-        level = interpolate(pull_up(corner), cut, vds)
-        body = "vdd vdd 0 {vdd}\n"
-        body += "vsink sd 0 0.4\n" + mos("xsink", "sd", "vdd", "0", "0", "nfet_01v8", 0.42, L_SINK)
-        body += "vkick kd 0 0.8\n" + mos("xkick", "kd", "vdd", "ks", "0", "nfet_01v8", 0.42, L_KICK)
-        body += f"vks ks 0 {loop_gate[corner] * 0.5}\n"
-        control = "op\nlet isink = -i(vsink)\nlet ikick = -i(vkick)"
-        sink, kick = simulate("kick", corner, body, control, ["isink", "ikick"])
-        print(f"start-up at {corner}: cut nfet_01v8_lvt w={W_CUT} l=0.5 holds the start node at "
-              f"{level * 1e3:.0f} mV against the pull-up; sink l={L_SINK} {sink[0] * 1e6:.1f} uA, "
-              f"kick l={L_KICK} {kick[0] * 1e6:.1f} uA while the start node is high")
-        if level > START_LEVEL_MAX:
-            sys.exit(f"bias.py: the cut device at {corner} leaves the start node above {START_LEVEL_MAX} V")
 
 
 if __name__ == "__main__":
