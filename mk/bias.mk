@@ -1,7 +1,10 @@
-.PHONY: bias-sizing bias-dac
+.PHONY: bias-sizing bias-dac band-spread
 
 bias-sizing:
 	$(PYTHON) sizing/bias.py
 
 bias-dac:
-	$(PYTHON) benches/bias_dac.py
+	$(PYTHON) benches/bias_dac.py --build $(BUILD)
+
+band-spread:
+	$(PYTHON) benches/band_map.py --spread --build $(BUILD)
