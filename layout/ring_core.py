@@ -59,10 +59,11 @@ ROW_TRACKS = {
 }
 
 # met2 tracks of the channel, from the pmos side down, over the inner edges of both tap rings;
-# ring nodes that run side by side get an empty or static track between them
+# s3 and z, the longest pair of ring nodes that switch in opposite phase, are kept three tracks
+# apart, and trials of other orders ran the extracted core up to 5% slower
 TRACKS = [
-    ["enb", "clamp", "vp", "vpf", "vps", "s3", "s1"], ["end", "vn", "vns"], ["clampb", "f1", "d"],
-    ["swb", "vnf"], ["sw", "n"], ["en"], ["z", "s2"],
+    ["enb", "clamp", "vp", "vpf", "vps", "s3", "s1"], ["end", "vn", "vns"],
+    ["clampb", "en", "f1", "d"], ["swb", "vnf", "z", "s2"], ["sw", "n"],
 ]
 
 GRID = 0.005
@@ -536,9 +537,10 @@ def draw(cell_name, netlist):
         else:
             groups.append((stage, {kind: tile_islands(devices, stage, kind) for kind in "pn"}))
     if plain:
-        # the nor's d input, kept as a load, sits beside the nand that drives it
-        groups.append(("load", {kind: ([device_island(devices, f"xdload{kind}")], [])
-                                for kind in "pn"}))
+        # the nor's d input, kept as a load, sits just left of the nand that drives it, so that
+        # d stays short and clear of the nand's en junction, as it is in the nor ring
+        load = ("load", {kind: ([device_island(devices, f"xdload{kind}")], []) for kind in "pn"})
+        groups.insert([name for name, _ in groups].index("d"), load)
 
     # each row: switches from the channel out, its own tracks, then the starving devices
     layout = Layout(cell_name)
