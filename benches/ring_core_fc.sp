@@ -1,4 +1,4 @@
-ring core frequency at three mixing ratios with bench currents at code 8
+ring core frequency at five mixing ratios with bench currents at code 8
 
 .param cmix=0.5
 vdd vdd 0 {vdd}
@@ -24,7 +24,7 @@ meas tran mid_a when v(n)=0.8 rise=10
 meas tran mid_b when v(n)=0.8 rise=30
 let f_mid = 20 / (mid_b - mid_a) / 1e6
 echo "f_mid_mhz = $&f_mid"
-set f_mid = "$&f_mid"
+
 alterparam cmix=0.05
 reset
 tran 10p 130n
@@ -33,6 +33,23 @@ meas tran low_b when v(n)=0.8 rise=30
 let f_low = 20 / (low_b - low_a) / 1e6
 echo "f_low_mhz = $&f_low"
 set f_low = "$&f_low"
+
+alterparam cmix=0.1
+reset
+tran 10p 130n
+meas tran c10_a when v(n)=0.8 rise=10
+meas tran c10_b when v(n)=0.8 rise=30
+let f_c10 = 20 / (c10_b - c10_a) / 1e6
+echo "f_c10_mhz = $&f_c10"
+
+alterparam cmix=0.9
+reset
+tran 10p 130n
+meas tran c90_a when v(n)=0.8 rise=10
+meas tran c90_b when v(n)=0.8 rise=30
+let f_c90 = 20 / (c90_b - c90_a) / 1e6
+echo "f_c90_mhz = $&f_c90"
+
 alterparam cmix=0.95
 reset
 tran 10p 130n
@@ -41,7 +58,6 @@ meas tran high_b when v(n)=0.8 rise=30
 let f_high = 20 / (high_b - high_a) / 1e6
 echo "f_high_mhz = $&f_high"
 set f_high = "$&f_high"
-
 
 * plots change with each run, so the ratio is taken from control variables
 let ratio = $f_high / $f_low

@@ -15,25 +15,29 @@ LAYERS = {
     "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
-# finger counts, every other device is one finger
+# finger counts, every other device is one finger; f1 and s3 starve through 5.5 um fingers, the
+# mixer's nmos finger, s1 and s2 through 4 um, the nand through 3.3 um and the nor through
+# 5.75 um, since 11, 13.2, 16 and 23 um share no finger that gives each an even count in four slots
 FINGERS = {
     "xnd": 4, "xnt": 2, "xpd": 2, "xnfd": 2, "xnft": 2, "xpfd": 2, "xnsd": 2, "xnst": 2, "xpsd": 2,
     "xf1ps": 2, "xf1ns": 2, "xs3ps": 2, "xs3ns": 2, "xs1ps": 4, "xs1ns": 4, "xs2ps": 4, "xs2ns": 4,
     "xdps": 4, "xdns": 4, "xnorps": 4, "xnorns": 4,
-    "xf1pw": 2, "xs1pw": 2, "xs2pw": 2, "xs3pw": 2, "xnorpa": 2, "xnorpb": 2,
-    "xdloadp": 2,
+    # pmos switches round a shared drain, which halves the drain on the ring node; the 1 um nmos
+    # switches stay whole, because two fingers of 0.5 um drive 8% less
+    "xf1pw": 2, "xs1pw": 2, "xs2pw": 2, "xs3pw": 2, "xnorpa": 2, "xnorpb": 2, "xdloadp": 2,
     "xmfps": 8, "xmsps": 8, "xmfns": 8, "xmsns": 8,
 }
 
 # starving slots of every stage tile, besides its two end dummies
 SLOTS = 4
 
-# the row, left to right, after the bias and power-down devices
+# the row, left to right, after the bias and power-down devices; s1 and s2 move the extracted
+# frequency most for each femtofarad, so they get the shortest runs and n the longest
 STAGES = ["mixer", "f1", "nor", "d", "s3", "s2", "s1"]
 TILES = set(STAGES) - {"mixer"}
 
-# mixer starving pairs on the f1 tile's side of z, f for the fast half and s for the slow half;
-# the other side is their mirror image with the halves swapped
+# mixer starving pairs on the fast switch's side of z, f for the fast half and s for the slow
+# half; the other side is their mirror image with the halves swapped
 MIXER_SIDE = "fssf"
 
 # the nmos bias row starts this much to the right, so that no pmos stub meets an nmos stub of
@@ -59,8 +63,8 @@ ROW_TRACKS = {
 }
 
 # met2 tracks of the channel, from the pmos side down, over the inner edges of both tap rings;
-# s3 and z, the longest pair of ring nodes that switch in opposite phase, are kept three tracks
-# apart, and trials of other orders ran the extracted core up to 5% slower
+# s3 and z, the longest pair of ring nodes that switch in opposite phase, sit three tracks apart,
+# since two apart ran the extracted core 5% slower
 TRACKS = [
     ["enb", "clamp", "vp", "vpf", "vps", "s3", "s1"], ["end", "vn", "vns"],
     ["clampb", "en", "f1", "d"], ["swb", "vnf", "z", "s2"], ["sw", "n"],
@@ -185,7 +189,7 @@ def stack_island(devices, output, rail):
 def clamp_island(devices, name, side):
     """An output clamp beside the switch that drives the same output, its drain strip facing the
     switch and joined to it on met1, so the output takes one stub to the channel, not two. Its
-    gate head sits on the far side of the island, off that join."""
+    gate head sits beyond the island's outer edge, clear of that join."""
     device = devices[name]
     island = device_island(devices, name)
     if side == "left":
@@ -484,9 +488,9 @@ class Layout:
                 self.label(net, stubs[0][0], y, "met2_label")
         for net, x, y_in, y_out, kind in self.links:
             target = min((stub for stub in self.stubs if stub[0] == net and stub[4] == kind),
-                         key=lambda stub: abs(stub[1] - x))
-            self.metal.append((net, min(x, target[1]) - 0.115, min(self.y(y_in, kind), self.y(y_out, kind)),
-                               max(x, target[1]) + 0.115, max(self.y(y_in, kind), self.y(y_out, kind))))
+                         key=lambda stub: abs(stub[1] - x))[1]
+            y1, y2 = sorted((self.y(y_in, kind), self.y(y_out, kind)))
+            self.metal.append((net, min(x, target) - 0.115, y1, max(x, target) + 0.115, y2))
         for _, x1, y1, x2, y2 in self.metal:
             self.rect("met1", x1, y1, x2, y2)
         return spans
@@ -571,7 +575,7 @@ def draw(cell_name, netlist):
             index, nmos = next((index, island) for index, island in enumerate(rows["n"])
                                if island.link is None)
             output = next(net for net in nmos.diffs if net in pmos.diffs)
-            shift = (starts["p"][0] + pmos.strip(output)) - (starts["n"][index] + nmos.strip(output))
+            shift = starts["p"][0] + pmos.strip(output) - starts["n"][index] - nmos.strip(output)
             moved = "n" if shift > 0 else "p"
             starts[moved] = [start + abs(shift) for start in starts[moved]]
 
