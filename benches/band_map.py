@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TARGET_MHZ = 800.0
+CENTRE_STEPS = (7, 8, 9, 10)
 
 
 def measure(corner, build, jobs):
@@ -57,9 +58,14 @@ def bracket(freqs, target=TARGET_MHZ):
 def spread(corners, build):
     tables = {corner: read_table(Path(build) / "blocks" / f"band_map_{corner}.txt") for corner in corners}
     lines = [f"band map spread over {', '.join(corners)}, VCTRL = VREF, schematic",
-             "corner                code 0   code 8  code 15  (MHz)  800 MHz between"]
+             "corner                code 0   code 8  code 15  (MHz)  15 over 0  largest step, codes 6 to 10"
+             " and elsewhere (%)  800 MHz between"]
     for corner, freqs in tables.items():
-        lines.append(f"{corner:20s} {freqs[0]:7.1f}  {freqs[8]:7.1f}  {freqs[15]:7.1f}         {bracket(freqs)}")
+        steps = {code: 100 * (freqs[code] / freqs[code - 1] - 1) for code in range(1, 16)}
+        centre = max(steps[code] for code in CENTRE_STEPS)
+        outer = max(step for code, step in steps.items() if code not in CENTRE_STEPS)
+        lines.append(f"{corner:20s} {freqs[0]:7.1f}  {freqs[8]:7.1f}  {freqs[15]:7.1f}         "
+                     f"{freqs[15] / freqs[0]:6.3f}     {centre:5.2f}  {outer:5.2f}     {bracket(freqs)}")
     ratios = []
     for code in range(16):
         values = [freqs[code] for freqs in tables.values()]
