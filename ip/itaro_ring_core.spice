@@ -92,16 +92,17 @@ xdna d s3 d_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xdnb d_m en d_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdns d_n vn vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.5 ad=3.828 as=3.828 pd=26.98 ps=26.98
 
-* mixer, halves weighted by ifast and islow: pmos 9x, nmos 22x the input current
-* switches below the stage's, so f1 and s3 see a light gate load; the weighted devices set the edges
+* mixer, halves weighted by ifast and islow: pmos 9x, nmos 18x the input current
+* pmos switches at 4 um pass the fast half's 160 uA at C = 0.9 at ss, where 2 um compressed the
+* top of f(C); nmos switches below the stage's, so f1 and s3 see a light gate load
 xmfps mf_p vpf vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmfpw z f1 mf_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfpw z f1 mf_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfnw z f1 mf_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfns mf_n vnf vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xmfns mf_n vnf vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xmsps ms_p vps vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmspw z s3 ms_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmspw z s3 ms_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsnw z s3 ms_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsns ms_n vns vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xmsns ms_n vns vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * output clamps, hold every stage low in power-down
 xcln n clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -25,6 +25,7 @@ FINGERS = {
     # pmos switches round a shared drain, which halves the drain on the ring node; the 1 um nmos
     # switches stay whole, because two fingers of 0.5 um drive 8% less
     "xf1pw": 2, "xs1pw": 2, "xs2pw": 2, "xs3pw": 2, "xnorpa": 2, "xnorpb": 2, "xdloadp": 2,
+    "xmfpw": 2, "xmspw": 2,
     "xmfps": 8, "xmsps": 8, "xmfns": 8, "xmsns": 8,
 }
 

@@ -119,10 +119,10 @@ def main():
         print(f"{name:7s} scale {scale:4.2f}  {DENSITY_UA_PER_UM * width:5.1f} uA  starving w = {width:.2f} um, "
               f"delay {delay(scale) * 1e12:4.0f} ps")
     # mixer: the pmos half (z rising, the high width) at full weight 1.75 times as strong as s1; the
-    # nmos half 2.5 times stronger, so z falls well ahead of d and the low width stays with the d path
+    # nmos half twice as strong, so z falls ahead of d and the low width stays with the d path
     itail = 20.0
     pmos_gain = round(1.75 * DENSITY_UA_PER_UM * 4 * slow / itail * 2) / 2
-    nmos_gain = round(2.5 * pmos_gain)
+    nmos_gain = round(2.0 * pmos_gain)
     print(f"mixer   pmos half {pmos_gain:.1f} x itail, w = {pmos_gain * 4:.1f} um from the w = 4 pmos reference; "
           f"nmos half {nmos_gain:.0f} x itail, w = {nmos_gain * 2:.0f} um from the w = 2 input diode")
     print(f"rough period from the table at c = 0.5: {period_guess * 1e12:.0f} ps "
