@@ -117,10 +117,12 @@ def frequency_at(band, vctrl, name, tstop_ns=30):
 
 
 def band_search(vctrl=0.9, log=None, run=None):
-    """Code whose CKOUT frequency at vctrl is nearest the target, in at most three runs.
+    """Code whose CKOUT frequency at vctrl is nearest the target, in at most four runs.
 
     The first run is at the middle code. The second is the code that the mean frequency step
-    predicts, and the third the code that the step seen between those two predicts. run(code,
+    predicts, and the third the code that the step seen between those two predicts. A fourth
+    run takes a code between the nearest measured codes below and above the target, where
+    they are not adjacent. run(code,
     vctrl, name) returns the CKOUT and CKDIV4 frequencies, a transient of the whole VCO unless
     given.
     """
@@ -145,6 +147,19 @@ def band_search(vctrl=0.9, log=None, run=None):
             third_code = nearest(second_code, second, ratio)
             if third_code not in measured:
                 measure_code(third_code)
+    # one more run where the nearest codes below and above the target are still apart, since the
+    # step varies along the DAC and the third guess can jump past the best code
+    below = [code for code in measured if measured[code][0] < TARGET_HZ]
+    above = [code for code in measured if measured[code][0] >= TARGET_HZ]
+    if below and above:
+        low = max(below, key=lambda code: measured[code][0])
+        high = min(above, key=lambda code: measured[code][0])
+        if high - low > 1:
+            ratio = (measured[high][0] / measured[low][0]) ** (1.0 / (high - low))
+            guess = low + round(math.log(TARGET_HZ / measured[low][0]) / math.log(ratio))
+            guess = min(high - 1, max(low + 1, guess))
+            if guess not in measured:
+                measure_code(guess)
     best = min(measured, key=lambda code: abs(measured[code][0] - TARGET_HZ))
     return best, measured
 

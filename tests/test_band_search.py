@@ -28,12 +28,22 @@ def searcher(freqs):
     # slow: below the target
     table(524.5e6, [1.034, 1.034, 1.035, 1.035, 1.036, 1.037, 1.026, 1.027, 1.028, 1.028, 1.043, 1.045, 1.045, 1.045, 1.045]),
 ])
-def test_search_finds_nearest_code_in_three_runs(freqs):
+def test_search_finds_nearest_code_in_four_runs(freqs):
     run, calls = searcher(freqs)
     best, measured = vco.band_search(run=run)
     nearest = min(range(16), key=lambda code: abs(freqs[code] - 800e6))
     assert best == nearest
-    assert len(calls) <= 3 and len(set(calls)) == len(calls)
+    assert len(calls) <= 4 and len(set(calls)) == len(calls)
+
+
+def test_search_does_not_stop_past_the_best_code():
+    # small steps above code 6 and larger ones below: the third guess jumps from 6 to 4, and
+    # code 5 at 804 MHz is the nearest
+    freqs = table(680e6, [1.04, 1.04, 1.045, 1.04, 1.04, 1.04, 1.027, 1.027, 1.027, 1.03, 1.03, 1.03, 1.03, 1.03, 1.03])
+    freqs = [f * 804e6 / freqs[5] for f in freqs]
+    run, calls = searcher(freqs)
+    best, measured = vco.band_search(run=run)
+    assert best == 5 and len(calls) <= 4
     assert measured[best][0] == freqs[best]
 
 
