@@ -207,8 +207,9 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
      - A tuning level passed once its last six periods agreed within 0.5%, which a 40 to 50 ns
        exponential does while still several percent off.
      - minor
-     - Each level is held 40 ns, and the mean of its last eight periods must agree with that of
-       the eight before within 0.1%, or the level gives no value.
+     - Each level is held 50 ns (the first 80 ns, while the bias and converter wake), and the
+       mean of its last eight periods must agree with that of the eight before within 0.1%, or
+       the level gives no value.
      - tuning, pytest case of a 45 ns lag
      - yes
    * - F7

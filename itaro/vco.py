@@ -164,7 +164,7 @@ def band_search(vctrl=0.9, log=None, run=None):
     return best, measured
 
 
-def tuning_curve(band, levels, name, plain=False, hold_ns=40.0, first_ns=40.0, count=8, tolerance=0.001):
+def tuning_curve(band, levels, name, plain=False, hold_ns=50.0, first_ns=80.0, count=8, tolerance=0.001):
     """CKOUT frequency at each VCTRL level of one staircase transient.
 
     Each level is held for hold_ns. Its frequency is the mean of its last count periods, and the
