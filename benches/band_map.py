@@ -19,7 +19,9 @@ def measure(corner, build, jobs):
 
     with ThreadPoolExecutor(jobs) as pool:
         freqs = list(pool.map(lambda code: vco.frequency_at(code, 0.9, f"code{code:02d}", 60)[0], range(16)))
-    lines = [f"band map at {corner}, VCTRL = VREF, schematic", "code  f MHz  step %"]
+    given = os.environ.get("SIGNOFF_NETLIST")
+    view = f"netlists of {given}" if given else "schematic"
+    lines = [f"band map at {corner}, VCTRL = VREF, {view}", "code  f MHz  step %"]
     for code, freq in enumerate(freqs):
         step = "" if code == 0 else f"{100 * (freq / freqs[code - 1] - 1):6.2f}"
         lines.append(f"{code:4d} {freq / 1e6:7.1f} {step}")
@@ -43,6 +45,12 @@ def read_table(path):
     return [freqs[code] for code in range(16)]
 
 
+def read_view(path):
+    """The netlists named on the first line of one band map table."""
+    first = path.read_text().splitlines()[0]
+    return first.split("VCTRL = VREF, ", 1)[-1]
+
+
 def bracket(freqs, target=TARGET_MHZ):
     """The two codes whose frequencies enclose the target, or the end that it lies beyond."""
     if target < freqs[0]:
@@ -57,7 +65,10 @@ def bracket(freqs, target=TARGET_MHZ):
 
 def spread(corners, build):
     tables = {corner: read_table(Path(build) / "blocks" / f"band_map_{corner}.txt") for corner in corners}
-    lines = [f"band map spread over {', '.join(corners)}, VCTRL = VREF, schematic",
+    views = {read_view(Path(build) / "blocks" / f"band_map_{corner}.txt") for corner in corners}
+    if len(views) != 1:
+        raise ValueError("the band map tables come from different netlists")
+    lines = [f"band map spread over {', '.join(corners)}, VCTRL = VREF, {views.pop()}",
              "corner                code 0   code 8  code 15  (MHz)  15 over 0  largest step, codes 6 to 10"
              " and elsewhere (%)  800 MHz between"]
     for corner, freqs in tables.items():

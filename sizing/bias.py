@@ -25,7 +25,9 @@ L_SINK = 2.0
 L_FOLLOW = 0.35
 FOLLOW_STEP = 5.0
 DRIVE_MIN = 0.15
-HEADER_DROP = 0.02
+W_HEADER = 4.0
+W_FOLLOW_SWITCH = 4.0
+W_COPY_SWITCH = 1.0
 W_RES = 0.69
 UNIT_W = 1.0
 UNIT_L = 0.5
@@ -43,6 +45,8 @@ BUFFER_VDS_MIN = 0.15
 
 # start-up leg
 I_PULL_TT = 3.5e-6
+L_DROP = 2.0
+L_LIFT = 1.0
 W_CUT = 2.0
 L_CUT = 0.5
 CUT_MARGIN = 3.0
@@ -229,21 +233,25 @@ def main():
 
     print(f"start-up pull-up pfet_01v8 w=0.42 l={l_pull}  "
           + ", ".join(f"{c} {pull_up(c) * 1e6:.2f} uA" for c in CORNERS))
+    print(f"start-up drop nfet_01v8 w=0.42 l={L_DROP}, lift nfet_01v8_lvt w=0.42 l={L_LIFT}, cut "
+          f"nfet_01v8_lvt w={W_CUT} l={L_CUT}")
+    print(f"header pfet_01v8 w={W_HEADER} l=0.35, follower switch nfet_01v8 w={W_FOLLOW_SWITCH} l=0.15, "
+          f"copy switch pfet_01v8 w={W_COPY_SWITCH} l=0.35")
 
     # the core at each corner, started in its running state
     def core(corner, l_res, w_follow):
         text = "vdd vdd 0 {vdd}\nven en 0 {vdd}\nven_n en_n 0 0\n"
-        text += mos("xheader", "top", "en_n", "vdd", "vdd", "pfet_01v8", 4, 0.35)
+        text += mos("xheader", "top", "en_n", "vdd", "vdd", "pfet_01v8", W_HEADER, 0.35)
         text += f"xres top sense 0 sky130_fd_pr__res_high_po w={W_RES} l={l_res}\n"
         text += mos("xsense", "drive", "sense", "top", "vdd", "pfet_01v8_lvt", w_sense, L_SENSE)
         text += mos("xfollow", "follow", "drive", "sense", "sense", "pfet_01v8_lvt", w_follow, L_FOLLOW)
-        text += mos("xswitch", "ref", "en", "follow", "0", "nfet_01v8", 4, 0.15)
+        text += mos("xswitch", "ref", "en", "follow", "0", "nfet_01v8", W_FOLLOW_SWITCH, 0.15)
         text += "vcore ref ref_n 0\n"
         for k in range(diode_units):
             text += mos(f"xdiode{k}", "ref_n", "ref_n", "0", "0", "nfet_01v8_lvt", UNIT_W, UNIT_L)
         for k in range(2):
             text += mos(f"xsink{k}", "drive", "ref_n", "0", "0", "nfet_01v8_lvt", w_sink, L_SINK)
-        text += mos("xcopy_switch", "copy", "en_n", "top", "vdd", "pfet_01v8", 1, 0.35)
+        text += mos("xcopy_switch", "copy", "en_n", "top", "vdd", "pfet_01v8", W_COPY_SWITCH, 0.35)
         text += mos("xcopy", "cascode", "sense", "copy", "vdd", "pfet_01v8_lvt", w_copy, L_COPY)
         text += mos("xcascode_diode", "cascode", "cascode", "0", "0", "nfet_01v8", W_CASCODE_DIODE,
                     L_CASCODE_DIODE)
