@@ -20,9 +20,6 @@ def main():
     lines = [f"itaro test mode", spice.includes(logic="cosim")]
     lines += vco.sources(vdd, best, 0.9, test_en=test_en, ref_clk=ref_clk)
     lines.append(vco.ring_start(vdd))
-    # trapezoidal integration, and Gear with a 10 ps step, stall with a timestep too small where a
-    # count window opens; Gear with a 20 ps step and a 1e-12 S shunt at every node runs through
-    lines.append(".option method=gear rshunt=1e12")
     slow = " ".join(f"v({name})" for name in ["valid", "phase"] + BITS)
     lines += [".control", "set num_threads=1",
               f"save v(ckout) {slow}",
