@@ -299,8 +299,17 @@ the gain cell and the output mirrors.
 Band map
 --------
 
-Run ``make band-map`` on 2026-12-25 at commit d1fee0a: CKOUT frequency of the whole VCO at VCTRL = VREF for each of
-the 16 codes, at the three sign-off corners and at the two supply crossings.
+The band map is the CKOUT frequency of the whole VCO at VCTRL = VREF for each of the 16 codes. The
+bias block sets the fixed-code spread over the corners through the spread of its own current,
+which is 1.19 times typical at ss, -40 C and 0.76 times at ff, 85 C (see Band DAC), against the
+ring's own speed at a fixed current.
+
+Run ``make band-map BUILD=build/bias`` and then ``make band-spread BUILD=build/bias`` on
+2026-12-25 in a checkout of commit 5b79d71, from the schematic, at the three sign-off corners and
+both supply crossings. At that commit the ring core's schematic has no estimated wire loads,
+because its layout brings its own, and its devices are sized for that drawn wiring, so the
+schematic ring runs far faster than the drawn one and its frequency follows its current only
+weakly.
 
 .. list-table::
    :header-rows: 1
@@ -312,89 +321,304 @@ the 16 codes, at the three sign-off corners and at the two supply crossings.
      - code 15 over code 0
      - largest step, codes 6 to 10
      - largest step elsewhere
+     - 800 MHz
    * - tt, 1.80 V, 27 C
-     - 601.5
-     - 823.3
-     - 1062.8
-     - 1.77
-     - 3.0%
-     - 4.5%
+     - 1324.7
+     - 1484.2
+     - 1722.8
+     - 1.301
+     - 1.55%
+     - 2.47%
+     - below code 0
    * - ss, 1.62 V, -40 C
-     - 284.9
-     - 432.9
-     - 604.1
-     - 2.12
-     - 4.0%
-     - 5.9%
+     - 844.5
+     - 1095.6
+     - 1270.3
+     - 1.504
+     - 2.20%
+     - 3.88%
+     - below code 0
    * - ff, 1.98 V, 85 C
-     - 798.2
-     - 1214.8
-     - 1546.3
-     - 1.94
-     - 3.2%
-     - 7.0%
+     - 1785.3
+     - 1951.9
+     - 2048.3
+     - 1.147
+     - 0.24%
+     - 2.51%
+     - below code 0
    * - ss, 1.98 V, -40 C
-     - 528.3
-     - 686.8
-     - 900.1
-     - 1.70
-     - 2.8%
-     - 4.5%
+     - 1391.5
+     - 1595.2
+     - 1864.6
+     - 1.340
+     - 1.64%
+     - 2.57%
+     - below code 0
    * - ff, 1.62 V, 85 C
-     - 710.8
-     - 976.2
-     - 1192.7
-     - 1.68
-     - 2.7%
-     - 4.7%
+     - 1213.5
+     - 1355.9
+     - 1567.5
+     - 1.292
+     - 1.44%
+     - 2.42%
+     - below code 0
 
-The plan budgets a spread of 2.5 at a fixed code over the three corners and a range of 3.0 over
-the codes. At code 8 the spread is 1214.8 / 432.9 = 2.81, and the codes span only 1.7 to 2.1 in
-frequency, although the DAC spans 3.09 in current, because the ring's frequency grows only about
-as the square root of its current. Typical lands at code 7, 799.6 MHz, and every step there is
-within the plan's 6% and 9%. At ss, 1.62 V even code 15 reaches only 604.1 MHz, so the function
-and tuning rows cannot be met there; at ff, 1.98 V code 0 gives 798.2 MHz, just inside. At the
-crossings the supply moves the frequency the other way from an ideal starved stage, whose frequency
-falls as 1/VDD: at ss the frequency at code 8 rises from 432.9 MHz at 1.62 V to 686.8 MHz at
-1.98 V, which points to the stage switches, not the starving devices, limiting the current at
-1.62 V and -40 C. Both crossings therefore lie between the sign-off corners and stay within the
-code range (ss at 1.98 V reaches 800 MHz between codes 12 and 13, ff at 1.62 V between codes 2
-and 3). These results are the design review's finding D2, which stays open.
+The fixed-code spread over the five corners is 1.78 at code 8 and at most 2.11, at code 0. With
+the schematic ring at that commit, 800 MHz lies below code 0 at every corner, so this map cannot
+place the target. The map of the drawn ring core below does.
+
+The same script was run with the ring core as drawn: ``SIGNOFF_NETLIST=build/bias/extracted/cells.spice
+python3 benches/band_map.py --corner NAME --build build/bias/extracted`` for each corner, then
+``--spread``, on 2026-12-25. The cell file is the one that ``signoff sim signoff/itaro.toml
+function`` writes: the ring core extracted by Magic from the layout built at commit ef88b73, with
+the bias, converter and output buffer from the schematic. The script ran at commit 5b79d71, whose
+frequency measurement is the same as at ef88b73, and it labelled its tables "schematic", a label
+that has since been corrected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, ring core extracted
+     - code 0 (MHz)
+     - code 8 (MHz)
+     - code 15 (MHz)
+     - code 15 over code 0
+     - largest step, codes 6 to 10
+     - largest step elsewhere
+     - 800 MHz
+   * - tt, 1.80 V, 27 C
+     - 667.8
+     - 881.3
+     - 1121.0
+     - 1.679
+     - 2.72%
+     - 4.01%
+     - codes 4 and 5
+   * - ss, 1.62 V, -40 C
+     - 502.9
+     - 716.7
+     - 869.0
+     - 1.728
+     - 2.86%
+     - 5.43%
+     - codes 11 and 12
+   * - ff, 1.98 V, 85 C
+     - 434.0
+     - 831.7
+     - 1156.3
+     - 2.664
+     - 4.83%
+     - 11.68%
+     - codes 7 and 8
+   * - ss, 1.98 V, -40 C
+     - 735.1
+     - 971.0
+     - 1237.7
+     - 1.684
+     - 2.77%
+     - 4.05%
+     - codes 2 and 3
+   * - ff, 1.62 V, 85 C
+     - 528.0
+     - 751.3
+     - 978.2
+     - 1.853
+     - 3.10%
+     - 5.45%
+     - codes 10 and 11
+
+With the drawn ring core the fixed-code spread is 1.36 at code 8 and at most 1.69, at code 0, and
+800 MHz falls between codes 2 and 12 at all five corners. The steps above 9% lie at ff, 1.98 V
+from code 0 to code 4 (434 to 649 MHz), where the ring's frequency grows faster than its current.
+The DAC's own steps there are below 8.8%. ``signoff sim signoff/itaro.toml function --corner NAME``
+in the same checkout of commit ef88b73 chose code 5 (803.4 MHz, CKDIV4 200.78 MHz) at tt, code 12
+(796.8 MHz, 198.88 MHz) at ss, 1.62 V, -40 C and code 7 (794.2 MHz, 198.78 MHz) at ff, 1.98 V,
+85 C, with the ring core extracted and the other blocks from the schematic.
 
 Band DAC
 --------
 
-Run ``make bias-dac`` on 2026-12-25: IRING and ITAIL of the bias block alone into copies of their
-loads, for all 16 codes.
+The bias block is a threshold-referenced current source. A low-threshold pmos (pfet_01v8_lvt at
+0.6 uA/um) holds its source-gate voltage across a res_high_po of about 76 kOhm, and a
+low-threshold follower closes the loop around it, so the resistor carries 8 uA at typical. The
+vsg of that device moves further with process and temperature than the resistor does, so the
+reference runs 1.19 times its typical current at ss and -40 C and 0.76 times at ff and 85 C, where
+the ring is slower and faster at a fixed current. Sixteen units of the core's nmos diode carry
+20.8 uA into the DAC reference under a cascode, whose gate comes from a small copy of the sense
+device, and the DAC reference fingers see the drain voltage of the band units through a replica of
+the splitter. IRING therefore moves about 2% at most over the supply range. The band units, their
+gate tree and the splitter keep their law: IRING and ITAIL move together with BAND[3:0] at a
+ratio of 1.5. The overall scale is the buffer's unit count, which IRING and ITAIL follow together.
+
+After the EN edge a weak pull-up raises the start node, which drops the drive node of the core and
+lifts its nmos line. The cut of the start node follows the cascode gate, which rises only once
+the sense device conducts. With EN low a header opens the core from VDD, switches open the two
+low-threshold devices that would otherwise leak, and every gate is clamped to the rail that turns
+its devices off.
+
+Run ``make bias-dac BUILD=build/bias`` on 2026-12-25 at commit 8611e05, from the schematic: IRING
+and ITAIL of the bias block alone into copies of their loads (nfet_01v8 diodes of W = 4.6 and
+2 um, L = 0.5 um, 30 fF each) for all 16 codes, averaged from 150 to 200 ns after an EN edge at
+10 ns. The run covers the three sign-off corners, both supply crossings and both passive
+crossings (ss, 1.62 V, -40 C with low resistors and ff, 1.98 V, 85 C with high resistors). The
+table is written to ``build/bias/blocks/bias_dac.txt``.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - IRING at code 8 (uA)
+     - of typical
      - largest step, codes 6 to 10
      - largest step elsewhere
      - code 15 over code 0
      - IRING over ITAIL, spread over codes
    * - tt, 1.80 V, 27 C
-     - 30.45
-     - 5.78%
-     - 8.69%
-     - 3.091
-     - 0.14%
-   * - ss, 1.62 V, -40 C
-     - 18.48
-     - 5.80%
-     - 8.77%
-     - 3.106
-     - 0.06%
-   * - ff, 1.98 V, 85 C
-     - 45.93
+     - 30.04
+     - 1.000
      - 5.79%
+     - 8.71%
+     - 3.114
+     - 0.19%
+   * - ss, 1.62 V, -40 C
+     - 35.71
+     - 1.189
+     - 5.76%
+     - 8.68%
+     - 3.087
+     - 0.18%
+   * - ff, 1.98 V, 85 C
+     - 22.96
+     - 0.764
+     - 5.80%
+     - 8.73%
+     - 3.132
+     - 0.16%
+   * - ss, 1.98 V, -40 C
+     - 36.44
+     - 1.213
+     - 5.80%
+     - 8.73%
+     - 3.112
+     - 0.14%
+   * - ff, 1.62 V, 85 C
+     - 22.55
+     - 0.751
+     - 5.80%
      - 8.74%
-     - 3.084
-     - 0.36%
+     - 3.125
+     - 0.21%
+   * - ss, 1.62 V, -40 C, low resistors
+     - 48.04
+     - 1.599
+     - 5.71%
+     - 8.71%
+     - 3.035
+     - 0.26%
+   * - ff, 1.98 V, 85 C, high resistors
+     - 16.12
+     - 0.537
+     - 5.87%
+     - 8.95%
+     - 3.153
+     - 0.11%
 
-The reference moves 2.48 times from ss to ff at a fixed code, against about 1.9 expected for a
-weak-inversion beta multiplier. About 1.2 of that is the supply: IRING rises 28% from 1.62 to
-1.98 V at ss, through short-channel effects in the L = 0.5 um mirrors.
+Every step lies within 6% in codes 6 to 10 and 9% elsewhere, and the range is at least 3.035, the
+smaller of the IRING and ITAIL ranges. The passive crossings are the extremes of the reference,
+because the resistor itself moves by a third between its corners.
+
+The same run holds the block at code 8 while the supply steps from 1.62 to 1.98 V, 100 ns a level
+after an EN edge at the lowest level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IRING at 1.62 V (uA)
+     - at 1.80 V
+     - at 1.98 V
+     - change
+   * - tt, 27 C
+     - 29.80
+     - 30.04
+     - 30.26
+     - 1.53%
+   * - ss, -40 C
+     - 35.71
+     - 36.16
+     - 36.44
+     - 2.06%
+   * - ff, 85 C
+     - 22.55
+     - 22.76
+     - 22.96
+     - 1.84%
+
+At ss, 1.62 V and -40 C, with the output forced from 0.5 to 1.0 V and the other output on its
+diode, IRING and ITAIL stay within 1.12% and 1.66% at code 8 and within 1.06% and 1.57% at code 15.
+At code 15 the reference lines carry at most 321 fF (the DAC line with every unit gate, at ss),
+120 fF (ref_n), 58 fF (sense), 47 fF (drive) and 41 fF (cascode gate), from the models' device
+capacitances at the operating point plus the wire estimates, against 400 fF a line.
+
+The core is a loop with gain. The run breaks it at the follower's gate, which every path of the
+loop passes, and combines a voltage and a current injection there (Middlebrook's method) at
+code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop gain at 10 kHz
+     - unity-gain frequency
+     - phase margin
+   * - tt, 1.80 V, 27 C
+     - 28.4 dB
+     - 135.5 MHz
+     - 50.9 deg
+   * - ss, 1.62 V, -40 C
+     - 19.8 dB
+     - 126.9 MHz
+     - 79.4 deg
+   * - ff, 1.98 V, 85 C
+     - 24.7 dB
+     - 95.0 MHz
+     - 58.8 deg
+
+The noise current density of IRING at code 8, typical, into its ring-core diode is 11.2 pA/rtHz
+at 1 MHz and 11.0 pA/rtHz at 10 MHz (.noise, IRING turned into a voltage by a noiseless CCVS). The
+core's diode units give 60% of the noise power, the buffer units 18% and the DAC reference fingers
+8%. The sense resistor gives about 3%, all of it thermal, because res_high_po has no flicker noise
+in the kit's models.
+
+``signoff sim signoff/itaro.toml bias_start --corner NAME`` on 2026-12-25 at commit a36c07c, whose
+bias netlist is the one above, from the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_ns (row at most 50)
+     - ramp_iref_pct (row 98 to 102)
+     - own supply current (uA)
+     - supply current with EN low (nA)
+   * - tt, 1.80 V, 27 C
+     - 25.3
+     - 100
+     - 37.9
+     - 0.14
+   * - ss, 1.62 V, -40 C
+     - 27.7
+     - 100
+     - 43.2
+     - 0.11
+   * - ff, 1.98 V, 85 C
+     - 30.2
+     - 100
+     - 31.9
+     - 0.80
+
+With the planted fault of ``tests/faults/bias_startup_gate.patch`` applied to a copy of that
+commit, the same command gave settle_ns of 741 ns at tt, 1400 ns at ss (the core never started,
+and ramp_iref_pct read 0) and 62.5 ns at ff, so bias_start fails at each corner. At ff the core
+starts on its own from the leakage of the low-threshold follower, which leaves that corner only
+12.5 ns beyond the row.
