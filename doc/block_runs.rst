@@ -444,7 +444,7 @@ low-threshold follower closes the loop around it, so the resistor carries 8 uA a
 vsg of that device moves further with process and temperature than the resistor does, so the
 reference runs 1.19 times its typical current at ss and -40 C and 0.76 times at ff and 85 C, where
 the ring is slower and faster at a fixed current. Sixteen units of the core's nmos diode carry
-20.8 uA into the DAC reference under a cascode, whose gate comes from a small copy of the sense
+about 20 uA into the DAC reference under a cascode, whose gate comes from a small copy of the sense
 device, and the DAC reference fingers see the drain voltage of the band units through a replica of
 the splitter. IRING therefore moves about 2% at most over the supply range. The band units, their
 gate tree and the splitter keep their law: IRING and ITAIL move together with BAND[3:0] at a

@@ -45,7 +45,7 @@ xstart_drop drive start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=
 xstart_lift vdd start ref_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_cut start cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer mirror, 20.8 uA into the dac line
+* buffer mirror, 16 units of 1.3 uA into the dac line
 * The unit count sets IRING and ITAIL together.
 xbuffer1 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer2 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
