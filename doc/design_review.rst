@@ -169,7 +169,10 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
        times (1.54 from its law, 1.28 from the supply, 1.26 from the resistor corner), the ring adds
        1.5, and code 15 gives only 604 MHz at ss.
      - serious
-     - Open.
+     - Threshold-referenced reference: a low-threshold pmos holds its VSG across a res_high_po,
+       so IRING is 1.19 times typical at ss, -40 C and 0.76 times at ff, 85 C, with a cascoded
+       buffer that moves it by 2.1% at most from 1.62 to 1.98 V. On the extracted core the
+       fixed-code spread of f(VREF) over five corners is 1.36 at code 8 and 1.69 at worst.
      - band map at five corners, function and tuning at every corner
      - yes
    * - F2
@@ -177,7 +180,10 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
        where the ring's f(C) is steep (1870 MHz per unit of C), and its steering width follows
        ITAIL through a fixed resistor.
      - serious
-     - Open.
+     - The pair runs on its own stage current, VREF over a res_high_po, so the steering width
+       is a ratio of two res_high_po and no longer follows ITAIL; a weak-inversion gain cell
+       splits ITAIL in the folds' ratio. dC/dVIN moves by less than 0.14 per volt from code 0 to
+       code 15 at any corner, and C stays within 0.09 to 0.93.
      - kvco at ff, converter C(VIN) run over codes
      - yes
    * - F3
@@ -185,16 +191,21 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
        is 0.81 uA with a sigma of 1.1 uA, clips to zero in 19 seeds, and settles a 50 mV step in
        53.5 ns where it does not clip.
      - serious
-     - Open.
+     - Each fold carries one unit more than the two tails, so each output keeps a floor of an
+       eighth of the stage current, and every current unit is a repeated W = 1, L = 2 nmos or
+       W = 3, L = 2 pmos instance. Over 30 seeds no output clips, the floor is at least
+       1.27 uA and a 50 mV step settles in 15.6 ns at worst.
      - converter C(VIN) over 30 seeds, tuning and kvco mismatch rows
      - yes
    * - F4
      - 3 fF more on each of z, d, f1 and s1 to s3 drop the ring from 812 to 522 MHz at code 8, tt,
        against wire estimates of 0.3 to 2 fF.
      - serious
-     - Open.
-     - every row on the extracted core
-     - not built
+     - The ring core is drawn, every row simulates its extracted netlist, and the ring was
+       re-sized on it: stage switches doubled, starving and mixer devices about 2.5 times,
+       mixer pmos switches at 4 um. The drawn ring nodes carry 2.8 to 7.6 fF.
+     - every row on the extracted core, ring core configuration
+     - yes
    * - F5
      - ff at 1.62 V runs faster than ff at 1.98 V at low current (652 against 568 MHz at
        18.5 uA), and C(1.4 V) is only 0.89 there because the native input device leaves
