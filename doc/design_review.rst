@@ -101,7 +101,7 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
      - minor
      - The layout script draws both rings.
      - technique after layout
-     - not built
+     - yes
    * - M4
      - ff, 85 C, a low band code: the steering width shrinks with ITAIL and Kvco rises by up to
        1.4 times.
@@ -154,7 +154,7 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
        grows only as I^0.6 with the band current, so the band range does not cover the corner
        spread.
      - serious
-     - Open, listed as pending.
+     - Mended with the threshold-referenced reference of F1.
      - band map at every corner, function at ss and ff
      - yes
    * - D3
