@@ -1,4 +1,5 @@
 """Band search, then an EN edge from power-down; time until every period is within 2% of settled."""
+import argparse
 import sys
 
 from itaro import measure, spice, vco
@@ -7,10 +8,13 @@ EDGE_NS = 5.0
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--vctrl", type=float, default=0.9)
+    vctrl = parser.parse_args().vctrl
     best, measured = vco.band_search()
     vdd = spice.corner()["vdd"]
     en = f"pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + 0.1}n {vdd})"
-    data = vco.run_oscillating("startup", best, 0.9, EDGE_NS + 160, ["v(ckout)", "v(en)"], en=en, start=False)
+    data = vco.run_oscillating("startup", best, vctrl, EDGE_NS + 160, ["v(ckout)", "v(en)"], en=en, start=False)
     # the edge is taken where the buffered EN crosses mid-supply
     edge = measure.crossings(data["time"], data["v_en"], vdd / 2, "rise")[0]
     settle = measure.settling_time(data["time"], data["v_ckout"], vdd / 2, edge, 0.02, 16)

@@ -32,3 +32,10 @@ crossings: logic layout
 	$(SIGNOFF) sim signoff/ring_core.toml ring_core_fc --corner ss_n40C_1v62,ff_085C_1v98 \
 	  --at vdd=1.62,1.98 --out $(BUILD)/crossings/ring_core
 	PYTHONPATH=. $(PYTHON) benches/crossings.py --build $(BUILD)
+
+# start-up with VCTRL at 0.4 and at 1.4 V, each under one mismatch sample, outside CI
+.PHONY: startup-ends
+
+startup-ends: logic layout
+	$(SIGNOFF) extract signoff/ring_core.toml itaro_ring_core
+	PYTHONPATH=. $(PYTHON) benches/startup_ends.py --build $(BUILD)
