@@ -14,23 +14,22 @@ NETLIST = Path("ip/itaro_converter.spice")
 
 Case = namedtuple("Case", "label fet temp vdd passives itail code")
 
-# itail at band code 8 from the bias block's own run, and the dac's ratios of codes 0 and 15 to it
-CODE8 = {"tt": 20.3e-6, "ss": 12.3e-6, "ff": 30.6e-6}
-CODE_RATIO = {0: 0.544, 8: 1.0, 15: 1.698}
+# itail at band code 8 from the bias block's own run at each case, and the dac's ratio of each code to it
+CODE_RATIO = {0: 0.544, 5: 0.823, 7: 0.946, 8: 1.0, 12: 1.320, 15: 1.693}
 
 CORNERS = [
-    ("tt", "tt", 27, 1.8, "typical"),
-    ("ss", "ss", -40, 1.62, "high"),
-    ("ff", "ff", 85, 1.98, "low"),
+    ("tt", "tt", 27, 1.8, "typical", 20.0e-6, 5),
+    ("ss", "ss", -40, 1.62, "high", 23.7e-6, 12),
+    ("ff", "ff", 85, 1.98, "low", 15.3e-6, 7),
 ]
 CROSSINGS = [
-    ("ss 1.98 V", "ss", -40, 1.98, "high"),
-    ("ff 1.62 V", "ff", 85, 1.62, "low"),
-    ("ss low R", "ss", -40, 1.62, "low"),
-    ("ff high R", "ff", 85, 1.98, "high"),
+    ("ss 1.98 V", "ss", -40, 1.98, "high", 24.2e-6, None),
+    ("ff 1.62 V", "ff", 85, 1.62, "low", 15.0e-6, None),
+    ("ss low R", "ss", -40, 1.62, "low", 31.9e-6, None),
+    ("ff high R", "ff", 85, 1.98, "high", 10.7e-6, None),
 ]
-# the ends of the itail range that a reference flatter over corners may give
-RANGE_ENDS = (8e-6, 50e-6)
+# just beyond the least and the most that the bias gives over its corners and codes
+RANGE_ENDS = (5.5e-6, 55e-6)
 
 FIGURES = ["c_0v4", "c_0v9", "c_1v4", "c_low_min", "c_high_max", "floor_ua", "monotonic", "c_step_min",
            "dc_dvin_max", "sum_ratio_vref", "sum_ratio_min", "sum_ratio_max", "sum_ratio_worst",
@@ -51,10 +50,10 @@ SEEDS = 30
 
 def cases():
     found = []
-    for label, fet, temp, vdd, passives in CORNERS + CROSSINGS:
-        for code, ratio in CODE_RATIO.items():
-            found.append(Case(label, fet, temp, vdd, passives, CODE8[fet] * ratio, code))
-    for label, fet, temp, vdd, passives in CORNERS:
+    for label, fet, temp, vdd, passives, code8, in_use in CORNERS + CROSSINGS:
+        for code in sorted({0, 8, 15, in_use} - {None}):
+            found.append(Case(label, fet, temp, vdd, passives, code8 * CODE_RATIO[code], code))
+    for label, fet, temp, vdd, passives, _, _ in CORNERS:
         for itail in RANGE_ENDS:
             found.append(Case(label, fet, temp, vdd, passives, itail, None))
     return found
@@ -76,6 +75,18 @@ def header(case, seed=None):
     return text
 
 
+def device_models(body):
+    # the deck names each probed device by instance, and its model is taken from the netlist
+    models = dict(re.findall(r"^(x\w+) (?:\S+ ){4}sky130_fd_pr__(\w+)", NETLIST.read_text(), flags=re.M))
+
+    def model(match):
+        if match.group(1) not in models:
+            sys.exit(f"converter_cvin: {match.group(1)} is not a device of {NETLIST}")
+        return f"@m.xconv.{match.group(1)}.msky130_fd_pr__{models[match.group(1)]}["
+
+    return re.sub(r"@m\.xconv\.(\w+)\.msky130_fd_pr__\w+\[", model, body)
+
+
 def run_case(case, workroot, seed=None):
     workdir = workroot / case_name(case, seed)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -85,6 +96,7 @@ def run_case(case, workroot, seed=None):
                           body, flags=re.M)
     if count != 1:
         sys.exit(f"converter_cvin: {DECK} has no single itail_bench parameter")
+    body = device_models(body)
     deck = "\n".join([title, header(case, seed), f".include {CELLS}", f".include {NETLIST.resolve()}", body])
     try:
         log = run(deck, "run", workdir)
@@ -165,8 +177,8 @@ def report(results):
     lines = ["Converter C(VIN), schematic with estimated wire loads",
              "VREF, VTLO and VTHI through 1 kOhm, VCTRL through 10 kOhm, ITAIL from a bench source,",
              "outputs into copies of the ring core's receiving diodes, switches, clamps and gate loads.",
-             "ITAIL is the bias block's code 8 current at each process corner times the band DAC's ratio",
-             "of the code, or an end of the 8 to 50 uA range. IFAST rises with VIN.",
+             "ITAIL is the bias block's code 8 current at each corner times the band DAC's ratio of the",
+             "code, or an end of the 5.5 to 55 uA range. IFAST rises with VIN.",
              limits_text(), ""]
 
     lines.append(f"{'case':<30}{'C(0.4)':>8}{'C(0.9)':>8}{'C(1.4)':>8}{'min':>7}{'max':>7}{'dC/dV':>7}"
@@ -241,7 +253,8 @@ def main():
     workroot = Path(args.build) / "blocks" / ("converter_mismatch" if args.mismatch else "converter_cvin")
     workroot.mkdir(parents=True, exist_ok=True)
     if args.mismatch:
-        case = Case("tt", "tt", 27, 1.8, "typical", CODE8["tt"], 8)
+        label, fet, temp, vdd, passives, code8, _ = CORNERS[0]
+        case = Case(label, fet, temp, vdd, passives, code8, 8)
         jobs = [(case, seed) for seed in range(1, SEEDS + 1)]
     else:
         jobs = [(case, None) for case in cases()]

@@ -42,15 +42,15 @@ xconv vdd_dut 0 en tsel1 tsel0 vctrl vtlo vthi vref itail ifast islow itaro_conv
 * ring core's receiving diodes, their switches and clamps, and the mirrors on their gates
 * the mirror drains sit on the bench supply, so they load the gates without loading the pins
 xload_fast ifast_load gate_fast 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclose_fast ifast_load en gate_fast 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclose_fast ifast_load en gate_fast 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xclamp_fast gate_fast en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcopy_fast vdd_drive gate_fast 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmixer_fast vdd_drive gate_fast 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmixer_fast vdd_drive gate_fast 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xload_slow islow_load gate_slow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclose_slow islow_load en gate_slow 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclose_slow islow_load en gate_slow 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xclamp_slow gate_slow en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcopy_slow vdd_drive gate_slow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmixer_slow vdd_drive gate_slow 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmixer_slow vdd_drive gate_slow 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 cload_fast ifast 0 20f
 cload_slow islow 0 20f
 
