@@ -44,9 +44,10 @@ xmux_high_n vin sel_high vthi vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.
 xmux_high_p vin sel_high_n vthi vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * itail input
-* the two w = 1 units and vref cascodes that the bias block's output split was sized against
-xdiode_a diode_top itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode_b diode_top itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* w = 8 units like the gain cell's tail, which must stay saturated at 55 uA at ss 1.62 V -40 C
+* under the output mirrors. The pin then sits at 0.54 to 0.77 V from 5.5 to 55 uA.
+xdiode_a diode_top itail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_b diode_top itail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcascode_a itail vref diode_top vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcascode_b itail vref diode_top vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -62,8 +63,8 @@ xclamp tail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xref_res refx ref_bottom vss sky130_fd_pr__res_high_po w=0.69 l=158
 xref_switch ref_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref_source refx pgate_ref vdd_p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 5 x 5 um for 60 degrees of phase margin at ss and ff (sizing/converter.py)
-xref_comp pgate_ref refx sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 4 x 4 um for 60 degrees of phase margin at every corner (sizing/converter.py)
+xref_comp pgate_ref refx sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xamp_sense amp_mirror refx amp_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamp_ref pgate_ref vref amp_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamp_load_d amp_mirror amp_mirror vdd_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,7 +77,7 @@ xref_copy nline pgate_ref vdd_p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64
 * switched supply of every pmos that copies the stage current
 * the copies' gates are parked at vss while en is low, so they wake fully on and their lines
 * settle from below; the rail keeps them off meanwhile
-xrail vdd_p en_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrail vdd_p en_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * nmos reference, 1.5 uA units
 * w = 1 l = 2 is the most precise unit whose gate line stays under 0.5 pF, and with the pmos
@@ -119,7 +120,7 @@ xpref6 pref_top pline vdd_p vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 
 xpref7 pref_top pline vdd_p vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpref8 pref_top pline vdd_p vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * at the folds' cascode density, so the units' drains sit at the folds' level
-xpref_cascode pline vcasc pref_top vdd sky130_fd_pr__pfet_01v8 w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18
+xpref_cascode pline vcasc pref_top vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18
 
 * folds, one unit more than the tails, which leaves each output a floor of an eighth of the stage
 xfold_vin1 fold_vin pline vdd_p vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -143,31 +144,37 @@ xfold_ref9 fold_ref pline vdd_p vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0
 
 * degenerated pair
 * natives, so that the vin side leaves its tails room at vin = 0.4 V at ss
-xpair_vin fold_vin vin source_vin vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_ref fold_ref vref source_ref vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w = 16 steers the pair further at the ends of the range, which shortens the settling there
+xpair_vin fold_vin vin source_vin vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpair_ref fold_ref vref source_ref vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 43.9 kOhm, the shortest that keeps dC/dVIN within 1.1 /V at ss, code 0 (sizing/converter.py)
 xdegen source_vin source_ref vss sky130_fd_pr__res_high_po w=0.69 l=92
 
 * fold cascodes
-xcascode_vin gain_slow vcasc fold_vin vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode_ref gain_fast vcasc fold_ref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 185 um, the shortest that keeps the fold units saturated at ss and ff, so the folds sit as
-* high as the vin device needs at 1.4 V (sizing/converter.py)
-xcasc_res vdd_p casc_top vss sky130_fd_pr__res_high_po w=0.69 l=185
-xcasc_diode vcasc vcasc casc_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-threshold, since a pfet_01v8 bias diode needs 1.2 V at ss -40 C and left its sinks in triode
+xcascode_vin gain_slow vcasc fold_vin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode_ref gain_fast vcasc fold_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the diode runs denser than the cascodes at their largest current, so the fold units keep at
+* least the resistor's drop, which is vref times a ratio of two res_high_po
+* 110 um is the shortest that keeps them saturated at ss and ff, so the folds sit as high as the
+* vin device needs at 1.4 V (sizing/converter.py)
+xcasc_res vdd_p casc_top vss sky130_fd_pr__res_high_po w=0.69 l=110
+xcasc_diode vcasc vcasc casc_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasc_sink1 vcasc nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasc_sink2 vcasc nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gain cell
-* the diodes and pair in weak inversion, so the outputs split itail as the folds split the
-* stage current; the lift gives the cell's tail its room
+* the diodes and pair near weak inversion, so the outputs split itail as the folds split the
+* stage current
+* 30 um of lift shares the room under the output mirrors, whose vsg reaches 1.36 V at 50 uA at
+* ss -40 C, between the tail and the pair (sizing/converter.py)
 xcell_diode_slow gain_slow gain_slow lift vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcell_diode_fast gain_fast gain_fast lift vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlift lift vss vss sky130_fd_pr__res_high_po w=0.69 l=46
+xlift lift vss vss sky130_fd_pr__res_high_po w=0.69 l=30
 xcell_slow mirror_slow gain_slow common vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xcell_fast mirror_fast gain_fast common vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xcell_tail1 common tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcell_tail2 common tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcell_tail1 common tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcell_tail2 common tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs
 xmirror_slow_d1 mirror_slow mirror_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

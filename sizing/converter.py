@@ -16,6 +16,7 @@ CORNERS = {
     "ff": ("ff", "low", 85, 1.98),
     "ss_low_r": ("ss", "low", -40, 1.62),
     "ff_1v62": ("ff", "low", 85, 1.62),
+    "ff_high_r": ("ff", "high", 85, 1.98),
 }
 
 VREF = 0.9
@@ -31,12 +32,17 @@ FLOOR_SIGMA_MAX = 0.02
 LINE_MAX = {"nfet_01v8": 0.5e-12, "pfet_01v8": 1.5e-12}
 COX = 8.4e-15
 
-ITAIL_CODE0_SS = 6.7e-6
-ITAIL_CODE15_FF = 52e-6
+# itail from the bias block at band codes 0, 8 and 15, and the range that the converter is held to
+ITAIL_CODE0 = {"ss": 12.9e-6, "ss_low_r": 17.4e-6}
+ITAIL_CODE8 = {"tt": 20.0e-6, "ss": 23.7e-6, "ff": 15.3e-6, "ss_low_r": 31.9e-6, "ff_1v62": 15.0e-6}
+ITAIL_CODE15 = {"ff": 25.9e-6, "ss_low_r": 54.0e-6}
+ITAIL_LEAST, ITAIL_MOST = 5.5e-6, 55e-6
+
 SLOPE_MAX = 1.1
 DEGEN_LENGTHS = (84, 88, 92, 96, 100)
-CASC_LENGTHS = (165, 175, 185, 195, 205)
+CASC_LENGTHS = (100, 110, 120, 130, 140)
 CASC_MARGIN_MIN = 0.0
+LIFT_LENGTHS = (15, 20, 25, 30, 35)
 COMP_SIZES = (4, 5, 6, 7)
 PHASE_MIN = 60.0
 
@@ -145,7 +151,7 @@ def floor_sigma(sigma_n, sigma_p):
 def block(netlist, **lengths):
     text = netlist
     for name, value in lengths.items():
-        key = {"degen": "xdegen", "casc": "xcasc_res", "ref": "xref_res"}.get(name)
+        key = {"degen": "xdegen", "casc": "xcasc_res", "ref": "xref_res", "lift": "xlift"}.get(name)
         if key:
             text, count = re.subn(rf"^({key} .* l=)\S+", rf"\g<1>{value:g}", text, flags=re.M)
         else:
@@ -192,6 +198,17 @@ def fold_margin(workdir, netlist, length, corner, itail):
     _, _, _, (vds, vdsat) = steering(workdir, f"fold_{corner}_{length}", block(netlist, casc=length),
                                      corner, itail, [f"{dev}[vds]", f"{dev}[vdsat]"])
     return float(np.min(np.abs(vds) - np.abs(vdsat)))
+
+
+def cell_margin(workdir, netlist, length, corner, itail):
+    # the gain cell's pair and tail, worst from 0.4 to 1.4 V
+    saves = []
+    for name in ("xconv.xcell_slow", "xconv.xcell_fast", "xconv.xcell_tail1"):
+        dev = device(name, "nfet_01v8")
+        saves += [f"{dev}[vds]", f"{dev}[vdsat]"]
+    _, _, _, columns = steering(workdir, f"lift_{corner}_{itail * 1e6:.1f}_{length}",
+                                block(netlist, lift=length), corner, itail, saves)
+    return float(min(np.min(np.abs(columns[k]) - np.abs(columns[k + 1])) for k in range(0, len(columns), 2)))
 
 
 def loop_phase(workdir, netlist, size, corner, itail):
@@ -276,33 +293,42 @@ def main():
     slopes = {}
     for length in DEGEN_LENGTHS:
         text = block(netlist, degen=length)
-        slopes[length] = max(steering(workdir, f"degen_{corner}_{length}", text, corner, ITAIL_CODE0_SS)[2]
-                             for corner in ("ss", "ss_low_r"))
+        slopes[length] = max(steering(workdir, f"degen_{corner}_{length}", text, corner, itail)[2]
+                             for corner, itail in ITAIL_CODE0.items())
     fitting = [length for length in DEGEN_LENGTHS if slopes[length] <= SLOPE_MAX]
     if not fitting:
         sys.exit("converter sizing: no degeneration length keeps dC/dVIN within its limit")
     degen_l = min(fitting)
     ends = {corner: steering(workdir, f"ends_{corner}", block(netlist, degen=degen_l), corner, itail)[:3]
-            for corner, itail in (("ss", ITAIL_CODE0_SS), ("ff", ITAIL_CODE15_FF), ("tt", 20.3e-6))}
+            for corner, itail in (("ss", ITAIL_CODE0["ss"]), ("ff", ITAIL_CODE15["ff"]), ("tt", ITAIL_CODE8["tt"]))}
 
     # cascode bias: the shortest resistor that keeps the folds saturated, so the folds sit highest
-    margins = {length: min(fold_margin(workdir, netlist, length, corner, itail)
-                           for corner, itail in (("ss", 12.3e-6), ("ff", 30.6e-6)))
+    margins = {length: min(fold_margin(workdir, netlist, length, corner, ITAIL_CODE8[corner])
+                           for corner in ("ss", "ss_low_r", "ff", "ff_1v62"))
                for length in CASC_LENGTHS}
     fitting = [length for length in CASC_LENGTHS if margins[length] >= CASC_MARGIN_MIN]
     if not fitting:
         sys.exit("converter sizing: no cascode bias keeps the folds saturated")
     casc_l = min(fitting)
 
+    # lift: the most saturation margin for the gain cell at both ends of the itail range
+    lift_cases = (("ss", ITAIL_MOST), ("ss_low_r", ITAIL_MOST), ("ff", ITAIL_LEAST), ("ff_high_r", ITAIL_LEAST))
+    lifts = {length: min(cell_margin(workdir, netlist, length, corner, itail) for corner, itail in lift_cases)
+             for length in LIFT_LENGTHS}
+    lift_l = max(lifts, key=lifts.get)
+    if lifts[lift_l] <= 0:
+        sys.exit("converter sizing: no lift keeps the gain cell saturated over the itail range")
+
     # reference loop compensation
     phases = {size: min(loop_phase(workdir, netlist, size, corner, itail)[1]
-                        for corner, itail in (("ff", ITAIL_CODE15_FF), ("ss", ITAIL_CODE0_SS), ("tt", 20.3e-6)))
+                        for corner, itail in (("ff", ITAIL_CODE15["ff"]), ("ss", ITAIL_CODE0["ss"]),
+                                              ("tt", ITAIL_CODE8["tt"]), ("ss_low_r", ITAIL_CODE15["ss_low_r"])))
               for size in COMP_SIZES}
     fitting = [size for size in COMP_SIZES if phases[size] >= PHASE_MIN]
     if not fitting:
         sys.exit("converter sizing: no compensation capacitor gives the phase margin")
     comp = min(fitting)
-    unity_tt, _ = loop_phase(workdir, netlist, comp, "tt", 20.3e-6)
+    unity_tt, _ = loop_phase(workdir, netlist, comp, "tt", ITAIL_CODE8["tt"])
 
     vin, g_on = mux_table(workdir)
     worst = int(np.argmin(g_on))
@@ -330,6 +356,9 @@ def main():
         f"{corner} {low:.3f} / {high:.3f} / {slope:.3f}" for corner, (low, high, slope) in ends.items()))
     print(f"cascode    res_high_po W=0.69 L={casc_l}: worst fold saturation margin by length " +
           ", ".join(f"{k} {v * 1e3:.0f} mV" for k, v in margins.items()))
+    print(f"lift       res_high_po W=0.69 L={lift_l}: worst gain cell saturation margin at ss and ss low R "
+          f"with {ITAIL_MOST * 1e6:g} uA and ff and ff high R with {ITAIL_LEAST * 1e6:g} uA by length " +
+          ", ".join(f"{k} {v * 1e3:.0f} mV" for k, v in lifts.items()))
     print(f"loop       cap_mim_m3_1 {comp}x{comp} um: phase margin by size " +
           ", ".join(f"{k} {v:.1f}" for k, v in phases.items()) +
           f" deg (limit {PHASE_MIN:g}), unity gain {unity_tt / 1e6:.1f} MHz at tt")
