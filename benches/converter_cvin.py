@@ -32,7 +32,7 @@ CROSSINGS = [
 RANGE_ENDS = (5.5e-6, 55e-6)
 
 FIGURES = ["c_0v4", "c_0v9", "c_1v4", "c_low_min", "c_high_max", "floor_ua", "monotonic", "c_step_min",
-           "dc_dvin_max", "sum_ratio_vref", "sum_ratio_min", "sum_ratio_max", "sum_ratio_worst",
+           "dc_dvin_max", "sum_ratio_vref", "sum_ratio_min", "sum_ratio_max", "sum_ratio_worst", "itail_pin_v",
            "r_switch_kohm", "sat_margin_mv", "idd_pd_na", "i_pins_pd_na", "settle_wake_ns", "settle_ns",
            "c_tsel01", "c_tsel10", "c_tsel11", "idd_run_ua"]
 
@@ -182,21 +182,24 @@ def report(results):
              limits_text(), ""]
 
     lines.append(f"{'case':<30}{'C(0.4)':>8}{'C(0.9)':>8}{'C(1.4)':>8}{'min':>7}{'max':>7}{'dC/dV':>7}"
-                 f"{'floor':>7}{'sum':>7}{'dev':>7}{'sat':>6}{'R':>6}{'pd':>6}{'wake':>6}{'step':>6}  result")
-    lines.append(f"{'':<30}{'':>8}{'':>8}{'':>8}{'':>7}{'':>7}{'1/V':>7}{'uA':>7}{'':>7}{'':>7}{'mV':>6}"
-                 f"{'kOhm':>6}{'nA':>6}{'ns':>6}{'ns':>6}")
+                 f"{'floor':>7}{'sum':>7}{'dev':>7}{'pin':>6}{'sat':>6}{'R':>6}{'pd':>6}{'wake':>6}{'step':>6}"
+                 f"{'run':>7}  result")
+    lines.append(f"{'':<30}{'':>8}{'':>8}{'':>8}{'':>7}{'':>7}{'1/V':>7}{'uA':>7}{'':>7}{'':>7}{'V':>6}{'mV':>6}"
+                 f"{'kOhm':>6}{'nA':>6}{'ns':>6}{'ns':>6}{'uA':>7}")
     for case, result in results.items():
         f = result["figures"]
         found = misses(case, f)
         verdict = "met" if not found else "MISSED " + ", ".join(found)
         lines.append(f"{title(case):<30}{f['c_0v4']:>8.4f}{f['c_0v9']:>8.4f}{f['c_1v4']:>8.4f}"
                      f"{f['c_low_min']:>7.3f}{f['c_high_max']:>7.3f}{f['dc_dvin_max']:>7.3f}{f['floor_ua']:>7.2f}"
-                     f"{f['sum_ratio_vref']:>7.3f}{f['sum_ratio_worst'] - 1:>7.3f}{f['sat_margin_mv']:>6.0f}"
-                     f"{f['r_switch_kohm']:>6.2f}{f['idd_pd_na']:>6.1f}{f['settle_wake_ns']:>6.1f}"
-                     f"{f['settle_ns']:>6.1f}  {verdict}")
+                     f"{f['sum_ratio_vref']:>7.3f}{f['sum_ratio_worst'] - 1:>7.3f}{f['itail_pin_v']:>6.2f}"
+                     f"{f['sat_margin_mv']:>6.0f}{f['r_switch_kohm']:>6.2f}{f['idd_pd_na']:>6.1f}"
+                     f"{f['settle_wake_ns']:>6.1f}{f['settle_ns']:>6.1f}{f['idd_run_ua']:>7.1f}  {verdict}")
     lines.append("")
     lines.append("min and max are C's extremes from 0.4 to 1.4 V, floor the smaller output's least current")
-    lines.append("there, sum (IFAST + ISLOW) / ITAIL at VREF and dev its worst deviation from that value.")
+    lines.append("there, sum (IFAST + ISLOW) / ITAIL at VREF and dev its worst deviation from that value,")
+    lines.append("pin the ITAIL pin's voltage at VREF, and run the supply current with VCTRL at VREF, ITAIL")
+    lines.append("included.")
     lines.append("")
 
     lines.append("Curve every 0.1 V at code 8, C then (IFAST + ISLOW) / ITAIL")

@@ -58,7 +58,7 @@ cload_slow islow 0 20f
 set num_threads=1
 
 * curve: one operating point every 10 mV of vctrl, en high and vctrl selected
-save i(vmeas_dut) i(vmeas_tail) i(vmeas_fast) i(vmeas_slow) v(xconv.vin)
+save i(vmeas_dut) i(vmeas_tail) i(vmeas_fast) i(vmeas_slow) v(xconv.vin) v(itail)
 save @m.xconv.xmux_ctrl_n.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xconv.xmux_ctrl_p.msky130_fd_pr__pfet_01v8_lvt[gds]
 save @m.xconv.xpair_vin.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xconv.xpair_vin.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 save @m.xconv.xpair_ref.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xconv.xpair_ref.msky130_fd_pr__nfet_03v3_nvt[vdsat]
@@ -102,6 +102,7 @@ end
 
 * sum of the outputs, worst deviation from its value at vref
 let sum_ratio_vref = total[90] / itail_set
+let itail_pin_v = v(itail)[90]
 let sum_ratio_min = vecmin(total[40, 140]) / total[90]
 let sum_ratio_max = vecmax(total[40, 140]) / total[90]
 let sum_ratio_worst = sum_ratio_min
@@ -161,6 +162,7 @@ echo sum_ratio_vref = $&sum_ratio_vref
 echo sum_ratio_min = $&sum_ratio_min
 echo sum_ratio_max = $&sum_ratio_max
 echo sum_ratio_worst = $&sum_ratio_worst
+echo itail_pin_v = $&itail_pin_v
 echo r_switch_kohm = $&r_switch_kohm
 echo sat_margin_mv = $&sat_margin_mv
 

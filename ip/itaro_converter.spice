@@ -147,7 +147,7 @@ xfold_ref9 fold_ref pline vdd_p vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0
 * w = 16 steers the pair further at the ends of the range, which shortens the settling there
 xpair_vin fold_vin vin source_vin vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpair_ref fold_ref vref source_ref vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 43.9 kOhm, the shortest that keeps dC/dVIN within 1.1 /V at ss, code 0 (sizing/converter.py)
+* 43.9 kOhm, the shortest that keeps dC/dVIN within 1.07 /V at ss, code 0 (sizing/converter.py)
 xdegen source_vin source_ref vss sky130_fd_pr__res_high_po w=0.69 l=92
 
 * fold cascodes
@@ -156,9 +156,9 @@ xcascode_vin gain_slow vcasc fold_vin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 
 xcascode_ref gain_fast vcasc fold_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the diode runs denser than the cascodes at their largest current, so the fold units keep at
 * least the resistor's drop, which is vref times a ratio of two res_high_po
-* 110 um is the shortest that keeps them saturated at ss and ff, so the folds sit as high as the
-* vin device needs at 1.4 V (sizing/converter.py)
-xcasc_res vdd_p casc_top vss sky130_fd_pr__res_high_po w=0.69 l=110
+* 130 um is the shortest that leaves them 20 mV of saturation at ss and ff, so the folds sit as
+* high as the vin device needs at 1.4 V (sizing/converter.py)
+xcasc_res vdd_p casc_top vss sky130_fd_pr__res_high_po w=0.69 l=130
 xcasc_diode vcasc vcasc casc_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasc_sink1 vcasc nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasc_sink2 vcasc nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -39,9 +39,12 @@ ITAIL_CODE15 = {"ff": 25.9e-6, "ss_low_r": 54.0e-6}
 ITAIL_LEAST, ITAIL_MOST = 5.5e-6, 55e-6
 
 SLOPE_MAX = 1.1
+# 0.03 under the limit, so that a small shift of the models or of itail does not cross it
+SLOPE_MARGIN = 0.03
 DEGEN_LENGTHS = (84, 88, 92, 96, 100)
 CASC_LENGTHS = (100, 110, 120, 130, 140)
-CASC_MARGIN_MIN = 0.0
+# fold units keep 20 mV for mismatch, which took 23 mV from one over 30 seeds at tt
+CASC_MARGIN_MIN = 0.02
 LIFT_LENGTHS = (15, 20, 25, 30, 35)
 COMP_SIZES = (4, 5, 6, 7)
 PHASE_MIN = 60.0
@@ -295,7 +298,7 @@ def main():
         text = block(netlist, degen=length)
         slopes[length] = max(steering(workdir, f"degen_{corner}_{length}", text, corner, itail)[2]
                              for corner, itail in ITAIL_CODE0.items())
-    fitting = [length for length in DEGEN_LENGTHS if slopes[length] <= SLOPE_MAX]
+    fitting = [length for length in DEGEN_LENGTHS if slopes[length] <= SLOPE_MAX - SLOPE_MARGIN]
     if not fitting:
         sys.exit("converter sizing: no degeneration length keeps dC/dVIN within its limit")
     degen_l = min(fitting)
@@ -351,10 +354,12 @@ def main():
           f"(limit {FLOOR_SIGMA_MAX}), gate lines {line_n * 1e15:.0f} fF and {line_p * 1e15:.0f} fF "
           f"(limits {LINE_MAX['nfet_01v8'] * 1e15:.0f} and {LINE_MAX['pfet_01v8'] * 1e15:.0f} fF)")
     print(f"degen      res_high_po W=0.69 L={degen_l}: largest dC/dVIN at ss code 0 by length " +
-          ", ".join(f"{k} {v:.3f}" for k, v in slopes.items()) + f" (limit {SLOPE_MAX})")
+          ", ".join(f"{k} {v:.3f}" for k, v in slopes.items()) +
+          f" (limit {SLOPE_MAX}, chosen at most {SLOPE_MAX - SLOPE_MARGIN:.2f})")
     print("           C(0.4 V) / C(1.4 V) / dC/dVIN: " + ", ".join(
         f"{corner} {low:.3f} / {high:.3f} / {slope:.3f}" for corner, (low, high, slope) in ends.items()))
-    print(f"cascode    res_high_po W=0.69 L={casc_l}: worst fold saturation margin by length " +
+    print(f"cascode    res_high_po W=0.69 L={casc_l}: worst fold saturation margin by length (at least "
+          f"{CASC_MARGIN_MIN * 1e3:g} mV) " +
           ", ".join(f"{k} {v * 1e3:.0f} mV" for k, v in margins.items()))
     print(f"lift       res_high_po W=0.69 L={lift_l}: worst gain cell saturation margin at ss and ss low R "
           f"with {ITAIL_MOST * 1e6:g} uA and ff and ff high R with {ITAIL_LEAST * 1e6:g} uA by length " +
