@@ -46,17 +46,25 @@ The converter's pair runs on its own stage current, VREF across a res_high_po he
 amplifier, so its steering width is a ratio of two res_high_po and does not follow ITAIL. Each
 fold carries one unit more than the tails, which leaves each side a floor of an eighth of the
 stage current, and a weak-inversion gain cell splits ITAIL in the ratio of the two fold outputs.
-C therefore keeps its range at every band code, from about 0.09 to 0.93 at ss and 0.15 to 0.85
-at ff, while IFAST + ISLOW follows ITAIL.
+C therefore keeps its range at every band code while IFAST + ISLOW follows ITAIL. The gain cell
+sits under the output mirrors, whose pfet_01v8 units need 1.36 V of source-gate voltage at 50 uA
+at ss, -40 C, so its tail and the ITAIL input are w = 8 units on a 30 um lift. The fold cascodes
+and their bias diode are low-threshold devices, so that their gate line leaves its sink units
+saturated in the cold.
 
-Run ``make converter-cvin`` on 2026-12-25 at commit e66883f, from the schematic: C = IFAST /
-(IFAST + ISLOW) from operating points every 10 mV of VCTRL from 0 V to VDD, then one transient
-with a power-down, a wake, 50 mV steps at both ends of the range and the three TSEL settings.
-VREF, VTLO and VTHI are driven through 1 kOhm and VCTRL through 10 kOhm, ITAIL comes from a bench
-source, and the outputs feed copies of the ring core's receiving diodes with their switches,
-clamps and gate loads. ITAIL is the bias block's code 8 current at each process corner (12.3,
-20.3 and 30.6 uA at ss, tt and ff) times the band DAC's ratio of 0.544 at code 0 and 1.698 at
-code 15. The run writes ``build/blocks/converter_cvin.txt``.
+Run ``make converter-cvin BUILD=build/converter`` on 2026-12-25 at commit 80451c0, from the
+schematic: C = IFAST / (IFAST + ISLOW) from operating points every 10 mV of VCTRL from 0 V to VDD,
+then one transient with a power-down, a wake, 50 mV steps at both ends of the range and the three
+TSEL settings. VREF, VTLO and VTHI are driven through 1 kOhm and VCTRL through 10 kOhm, ITAIL comes
+from a bench source, and the outputs feed copies of the ring core's receiving side as its netlist
+now stands: the diodes, their w = 4.2 um switches, the clamps and the gate loads of the 36 um mixer
+devices. ITAIL at code 8 is the bias block's figure (see Band DAC) at each case (20.0, 23.7 and
+15.3 uA at tt, ss and ff, 24.2 and 15.0 uA at the supply crossings, 31.9 uA at ss with low
+resistors and 10.7 uA at ff with high resistors), times the band DAC's ratio of the code (0.544 at
+code 0, 0.823 at code 5, 0.946 at code 7, 1.320 at code 12 and 1.693 at code 15). Each sign-off
+corner also runs the code that the function bench picked there (see Band map). The same run takes
+5.5 and 55 uA at each sign-off corner, just outside the least and the most that the bias delivers
+at any case. The run writes ``build/converter/blocks/converter_cvin.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -68,179 +76,261 @@ code 15. The run writes ``build/blocks/converter_cvin.txt``.
      - smaller output's least current (uA)
      - wake (ns)
      - settling after 50 mV (ns)
-   * - tt, 1.8 V, 27 C
-     - 0, 11.0
-     - 0.119 / 0.500 / 0.896
-     - 0.934
-     - 1.14
-     - 30.8
-     - 12.1
-   * - tt, 1.8 V, 27 C
-     - 8, 20.3
-     - 0.128 / 0.500 / 0.887
-     - 0.890
-     - 2.26
-     - 33.8
-     - 9.3
-   * - tt, 1.8 V, 27 C
-     - 15, 34.5
-     - 0.140 / 0.500 / 0.876
-     - 0.839
-     - 4.16
-     - 36.6
-     - 7.9
-   * - ss, 1.62 V, -40 C, high passives
-     - 0, 6.7
-     - 0.089 / 0.500 / 0.934
-     - 1.068
-     - 0.43
-     - 57.6
-     - 15.8
-   * - ss, 1.62 V, -40 C, high passives
-     - 8, 12.3
-     - 0.100 / 0.500 / 0.925
-     - 1.009
-     - 0.90
-     - 53.9
-     - 10.8
-   * - ss, 1.62 V, -40 C, high passives
-     - 15, 20.9
-     - 0.115 / 0.500 / 0.912
-     - 0.942
-     - 1.76
-     - 61.2
-     - 8.3
-   * - ff, 1.98 V, 85 C, low passives
-     - 0, 16.6
-     - 0.145 / 0.500 / 0.865
-     - 0.837
-     - 2.27
-     - 34.1
-     - 9.0
-   * - ff, 1.98 V, 85 C, low passives
-     - 8, 30.6
-     - 0.155 / 0.500 / 0.856
-     - 0.796
-     - 4.39
-     - 37.2
-     - 7.4
-   * - ff, 1.98 V, 85 C, low passives
-     - 15, 52.0
-     - 0.168 / 0.500 / 0.843
-     - 0.748
-     - 7.82
-     - 40.8
-     - 6.6
-   * - ss, 1.98 V, -40 C, high passives
-     - 0, 6.7
-     - 0.107 / 0.500 / 0.915
-     - 1.040
-     - 0.58
-     - 34.5
-     - 10.2
-   * - ss, 1.98 V, -40 C, high passives
-     - 8, 12.3
-     - 0.117 / 0.500 / 0.905
-     - 0.989
-     - 1.18
-     - 31.8
-     - 7.1
-   * - ss, 1.98 V, -40 C, high passives
-     - 15, 20.9
-     - 0.128 / 0.500 / 0.895
-     - 0.941
-     - 2.20
-     - 36.6
-     - 5.6
-   * - ff, 1.62 V, 85 C, low passives
-     - 0, 16.6
-     - 0.135 / 0.500 / 0.864
-     - 0.847
-     - 2.20
-     - 28.2
+   * - tt, 1.80 V, 27 C
+     - 0, 10.9
+     - 0.111 / 0.500 / 0.905
+     - 0.981
+     - 0.99
+     - 31.0
      - 10.9
-   * - ff, 1.62 V, 85 C, low passives
-     - 8, 30.6
-     - 0.146 / 0.500 / 0.853
-     - 0.802
-     - 4.26
-     - 33.7
-     - 9.0
-   * - ff, 1.62 V, 85 C, low passives
-     - 15, 52.0
-     - 0.160 / 0.500 / 0.839
-     - 0.748
-     - 7.54
-     - 40.6
-     - 8.2
-   * - ss, 1.62 V, -40 C, low passives
-     - 0, 6.7
-     - 0.093 / 0.500 / 0.927
-     - 1.059
-     - 0.47
-     - 56.4
-     - 14.0
-   * - ss, 1.62 V, -40 C, low passives
-     - 8, 12.3
-     - 0.104 / 0.500 / 0.918
-     - 1.001
-     - 0.98
-     - 52.6
-     - 9.0
-   * - ss, 1.62 V, -40 C, low passives
-     - 15, 20.9
-     - 0.119 / 0.500 / 0.905
-     - 0.934
-     - 1.90
-     - 59.2
-     - 7.1
-   * - ff, 1.98 V, 85 C, high passives
-     - 0, 16.6
-     - 0.143 / 0.500 / 0.869
-     - 0.844
-     - 2.20
-     - 46.7
-     - 10.5
-   * - ff, 1.98 V, 85 C, high passives
-     - 8, 30.6
-     - 0.153 / 0.500 / 0.859
-     - 0.804
-     - 4.26
-     - 48.9
-     - 8.9
-   * - ff, 1.98 V, 85 C, high passives
-     - 15, 52.0
-     - 0.166 / 0.500 / 0.847
-     - 0.755
-     - 7.56
-     - 50.0
+   * - tt, 1.80 V, 27 C
+     - 5, 16.5
+     - 0.116 / 0.500 / 0.900
+     - 0.953
+     - 1.58
+     - 22.8
+     - 8.8
+   * - tt, 1.80 V, 27 C
+     - 8, 20.0
+     - 0.119 / 0.500 / 0.897
+     - 0.938
+     - 1.96
+     - 25.2
      - 8.1
+   * - tt, 1.80 V, 27 C
+     - 15, 33.9
+     - 0.130 / 0.500 / 0.888
+     - 0.889
+     - 3.58
+     - 30.0
+     - 6.8
+   * - ss, 1.62 V, -40 C
+     - 0, 12.9
+     - 0.092 / 0.500 / 0.933
+     - 1.066
+     - 0.81
+     - 42.6
+     - 7.7
+   * - ss, 1.62 V, -40 C
+     - 8, 23.7
+     - 0.104 / 0.500 / 0.923
+     - 1.002
+     - 1.70
+     - 41.8
+     - 5.9
+   * - ss, 1.62 V, -40 C
+     - 12, 31.3
+     - 0.111 / 0.500 / 0.917
+     - 0.966
+     - 2.40
+     - 43.3
+     - 5.3
+   * - ss, 1.62 V, -40 C
+     - 15, 40.1
+     - 0.118 / 0.500 / 0.910
+     - 0.934
+     - 3.31
+     - 45.4
+     - 5.0
+   * - ff, 1.98 V, 85 C
+     - 0, 8.3
+     - 0.124 / 0.500 / 0.888
+     - 0.928
+     - 0.93
+     - 37.2
+     - 13.0
+   * - ff, 1.98 V, 85 C
+     - 7, 14.5
+     - 0.130 / 0.500 / 0.882
+     - 0.901
+     - 1.69
+     - 20.4
+     - 9.7
+   * - ff, 1.98 V, 85 C
+     - 8, 15.3
+     - 0.131 / 0.500 / 0.881
+     - 0.898
+     - 1.79
+     - 19.6
+     - 9.4
+   * - ff, 1.98 V, 85 C
+     - 15, 25.9
+     - 0.138 / 0.500 / 0.874
+     - 0.865
+     - 3.17
+     - 29.0
+     - 7.7
+   * - ss, 1.98 V, -40 C
+     - 0, 13.2
+     - 0.116 / 0.500 / 0.908
+     - 1.021
+     - 1.19
+     - 23.6
+     - 4.6
+   * - ss, 1.98 V, -40 C
+     - 8, 24.2
+     - 0.128 / 0.500 / 0.896
+     - 0.964
+     - 2.43
+     - 28.9
+     - 3.8
+   * - ss, 1.98 V, -40 C
+     - 15, 41.0
+     - 0.141 / 0.500 / 0.884
+     - 0.905
+     - 4.56
+     - 32.9
+     - 3.3
+   * - ff, 1.62 V, 85 C
+     - 0, 8.2
+     - 0.111 / 0.500 / 0.877
+     - 0.946
+     - 0.87
+     - 37.8
+     - 16.9
+   * - ff, 1.62 V, 85 C
+     - 8, 15.0
+     - 0.117 / 0.500 / 0.871
+     - 0.917
+     - 1.66
+     - 27.9
+     - 12.3
+   * - ff, 1.62 V, 85 C
+     - 15, 25.4
+     - 0.124 / 0.500 / 0.863
+     - 0.882
+     - 2.95
+     - 26.4
+     - 10.2
+   * - ss, 1.62 V, -40 C, low resistors
+     - 0, 17.4
+     - 0.091 / 0.500 / 0.931
+     - 1.058
+     - 1.11
+     - 37.8
+     - 6.8
+   * - ss, 1.62 V, -40 C, low resistors
+     - 8, 31.9
+     - 0.105 / 0.500 / 0.919
+     - 0.982
+     - 2.37
+     - 41.2
+     - 5.2
+   * - ss, 1.62 V, -40 C, low resistors
+     - 15, 54.0
+     - 0.125 / 0.500 / 0.902
+     - 0.905
+     - 4.81
+     - 46.4
+     - 4.7
+   * - ff, 1.98 V, 85 C, high resistors
+     - 0, 5.8
+     - 0.123 / 0.500 / 0.890
+     - 0.934
+     - 0.64
+     - 51.8
+     - 17.1
+   * - ff, 1.98 V, 85 C, high resistors
+     - 8, 10.7
+     - 0.130 / 0.500 / 0.884
+     - 0.907
+     - 1.23
+     - 23.0
+     - 12.1
+   * - ff, 1.98 V, 85 C, high resistors
+     - 15, 18.1
+     - 0.136 / 0.500 / 0.878
+     - 0.880
+     - 2.17
+     - 38.0
+     - 9.7
+   * - tt, 1.80 V, 27 C
+     - range end, 5.5
+     - 0.103 / 0.500 / 0.913
+     - 1.020
+     - 0.47
+     - 46.2
+     - 17.4
+   * - tt, 1.80 V, 27 C
+     - range end, 55.0
+     - 0.143 / 0.500 / 0.875
+     - 0.833
+     - 6.34
+     - 33.7
+     - 6.0
+   * - ss, 1.62 V, -40 C
+     - range end, 5.5
+     - 0.080 / 0.500 / 0.943
+     - 1.139
+     - 0.29
+     - 60.6
+     - 14.0
+   * - ss, 1.62 V, -40 C
+     - range end, 55.0
+     - 0.132 / 0.500 / 0.898
+     - 0.897
+     - 5.06
+     - 49.6
+     - 4.9
+   * - ff, 1.98 V, 85 C
+     - range end, 5.5
+     - 0.120 / 0.500 / 0.892
+     - 0.946
+     - 0.60
+     - 47.2
+     - 17.1
+   * - ff, 1.98 V, 85 C
+     - range end, 55.0
+     - 0.154 / 0.500 / 0.858
+     - 0.797
+     - 7.30
+     - 35.0
+     - 6.3
 
-The same run takes ITAIL to 8 and 50 uA at each sign-off corner, the range that a reference
-flatter over corners may give. At 8 uA it gives C(0.4 V) of 0.114, 0.092 and 0.137 at tt, ss
-and ff, with dC/dVIN at most 1.052 per volt. At 50 uA it gives C(0.4 V) of 0.151 at tt and 0.167
-at ff. At ss, 1.62 V the gain cell's pair leaves saturation above about 28 uA, under the output
-mirrors' gate-source voltage, and at 50 uA C(0.4 V) is 0.209 and C takes 47.9 ns to settle.
+The curve is monotonic from 0 V to VDD in every case, C stays within 0.080 and 0.943 from 0.4 to
+1.4 V, and C(0.4 V) is at most 0.141 in every case that the bias can deliver. IFAST + ISLOW is
+0.915 to 1.016 of ITAIL at VREF and stays within 1.3% of that value from 0.4 to 1.4 V. The ITAIL
+pin sits between 0.54 and 0.77 V, inside the 0.5 to 1.0 V over which the bias block's run holds its
+output (see Band DAC). The VCTRL switch is at most 8.96 kOhm at ss, 1.62 V, -40 C. With TSEL at 01,
+10 and 11, C equals the curve at 0.4, 1.4 and 0.9 V within 0.001 in every case. The power-down
+current, 200 to 400 ns after EN falls, is 15.2 nA at ff, 1.98 V, 85 C at code 15 and 16.7 nA at 55
+uA. Wake is counted from the EN edge until both outputs stay within 2% of their level with VCTRL at
+VREF, and ITAIL takes 5 ns to reach its value. Settling is the time after a 50 mV step from 0.45 to
+0.40 V, 0.40 to 0.45 V, 1.35 to 1.40 V and 1.40 to 1.35 V until C stays within 2% of its settled
+value, the worst of the four.
 
-The curve is monotonic from 0 V to VDD in every case. IFAST + ISLOW is 0.92 to 1.04 of ITAIL at
-VREF and stays within 2.6% of that value from 0.4 to 1.4 V. The VCTRL switch is at most 8.96 kOhm
-from 0.4 to 1.4 V at ss, 1.62 V, -40 C. With TSEL at 01, 10 and 11, C equals the curve at 0.4,
-1.4 and 0.9 V within 0.01 in every case but ss at 50 uA. The power-down current, 200 to 400 ns
-after EN falls, is 15.3 nA at ff, 1.98 V, 85 C at code 8 and at most 16.6 nA at that corner. The
-running current, ITAIL included, is 128.4 uA at tt, code 8. Wake is counted from the EN edge until
-both outputs stay within 2% of their level with VCTRL at VREF, and ITAIL takes 5 ns to reach its
-value. Settling is the time after a 50 mV step from 0.45 to 0.40 V, 0.40 to 0.45 V, 1.35 to
-1.40 V and 1.40 to 1.35 V until C stays within 2% of its settled value, the worst of the four.
+The running current with VCTRL at VREF is 125.8 uA at tt, code 8, ITAIL included. The stage takes
+about 67 uA of it: 12 uA through the reference resistor, 12 uA in each of the nmos and pmos copy
+lines, 27 uA in the two folds, 3 uA of cascode bias and 1.5 uA in the amplifier. ITAIL is drawn
+three times, in the input units, in the gain cell through the output mirrors' diodes and in the
+outputs, which is 59 uA at code 8. The budget of 40 uA counted ITAIL once. The floors that set
+the settling at the ends of the range are an eighth of the stage current, so a smaller stage
+would settle more slowly there.
 
-The bench integrates with ngspice's default trapezoidal method. None of these runs nor the
-mismatch runs below stopped on its time step, the TSEL events included, and the run at tt,
-code 8 gives the same figures with Gear integration, within 0.1 ns in time and 0.1% in
-current.
+The following are not met. Settling exceeds 10 ns in every case below 11 uA and at ff, 1.62 V up to
+code 15: 10.9 ns at tt, code 0, 13.0 ns at ff, code 0, 16.9, 12.3 and 10.2 ns at ff, 1.62 V, codes
+0, 8 and 15, 17.1 and 12.1 ns at ff with high resistors, codes 0 and 8, and up to 17.4 ns at 5.5
+uA. The slow step is always the one at the low end, where the smaller output is about a tenth of
+ITAIL and 2% of C is about 0.0025. Its pole is the gain cell's diode carrying the floor current
+into about 200 fF. At the codes that the function bench picked (see Band map) the settling is 8.8
+ns at tt, 5.3 ns at ss and 9.7 ns at ff. At ff, 1.62 V the input device leaves saturation at VIN =
+1.4 V by 104 mV, the price of 20 mV of saturation for the fold units under mismatch, and C(1.4 V)
+is still at least 0.863 there. At the range ends that the bias does not reach, dC/dVIN is 1.139 per
+volt at ss with 5.5 uA, where the gain cell's pair runs further into weak inversion than its
+diodes, and C(0.4 V) is 0.154 at ff with 55 uA, where it runs further out. The wake takes 37.8 to
+46.4 ns at ss, 1.62 V, 19.6 to 38.0 ns at tt, ff and the supply crossings, and 51.8 ns at ff with
+high resistors, code 0. It is set by the order in which the lines come up: the fold nodes rise only
+once the folds carry more than the tails, which copy the nmos line while the folds wait for the 1.3
+pF pmos line, then the gain nodes charge about 200 fF each from the folds, and last the output
+mirrors' gates fall from VDD on half of ITAIL each.
 
-Run ``make converter-mismatch`` on 2026-12-25 at commit e66883f, from the schematic: the same
-bench at tt, code 8 (20.3 uA) with the kit's mismatch models on, ngspice seeds 1 to 30. Two seeds
-give different devices (C(0.9 V) of 0.504 and 0.534 for seeds 1 and 2) and a repeated seed gives
-the same figures. The run writes ``build/blocks/converter_mismatch.txt``.
+The bench integrates with ngspice's default trapezoidal method, and none of these runs stopped on
+its time step.
+
+Run ``make converter-mismatch BUILD=build/converter`` on 2026-12-25 at commit 80451c0, from the
+schematic: the same bench at tt, code 8 (20.0 uA) with the kit's mismatch models on, ngspice
+seeds 1 to 30. Seeds 1 and 2 give different devices (C(0.9 V) of 0.505 and 0.464). The run
+writes ``build/converter/blocks/converter_mismatch.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -252,49 +342,47 @@ the same figures. The run writes ``build/blocks/converter_mismatch.txt``.
      - least
      - most
    * - C at 0.4 V
-     - 0.128
-     - 0.125
-     - 0.018
-     - 0.094
-     - 0.173
+     - 0.119
+     - 0.116
+     - 0.016
+     - 0.087
+     - 0.138
    * - C at 0.9 V
      - 0.500
-     - 0.500
-     - 0.025
-     - 0.456
-     - 0.571
+     - 0.503
+     - 0.021
+     - 0.464
+     - 0.545
    * - C at 1.4 V
-     - 0.887
-     - 0.891
-     - 0.019
-     - 0.853
-     - 0.932
+     - 0.897
+     - 0.904
+     - 0.017
+     - 0.877
+     - 0.943
    * - smaller output's least current (uA)
-     - 2.26
-     - 2.18
-     - 0.42
-     - 1.27
-     - 3.16
+     - 1.96
+     - 1.81
+     - 0.30
+     - 1.13
+     - 2.29
    * - largest dC/dVIN (1/V)
-     - 0.890
-     - 0.909
-     - 0.040
-     - 0.830
-     - 0.979
+     - 0.938
+     - 0.960
+     - 0.038
+     - 0.886
+     - 1.036
    * - settling after 50 mV (ns)
-     - 9.3
-     - 9.8
-     - 2.5
-     - 5.7
-     - 15.6
+     - 8.1
+     - 8.8
+     - 2.3
+     - 5.4
+     - 13.1
 
-Every seed is monotonic, and C stays within 0.094 and 0.932 from 0.4 to 1.4 V. The following
-are not met yet. C(0.4 V) exceeds 0.15 at ff, where the pair's weak-inversion part of the width
-grows with temperature (0.155 at code 8, 0.168 at code 15), and in one seed (0.173). Settling
-after a 50 mV step exceeds 10 ns below about 15 uA of ITAIL (15.8 ns at ss, code 0) and in 10 of
-the 30 seeds. The wake takes 52.6 to 61.2 ns at ss, 1.62 V, against 33.8 ns at tt. The seeds
-spread C(VREF) with a sigma of 0.025; an estimate from the devices' matching puts most of it in
-the gain cell and the output mirrors.
+Every seed is monotonic, C stays within 0.087 and 0.943 from 0.4 to 1.4 V, IFAST + ISLOW stays
+within 4.4% of its value at VREF, and every device keeps at least 24 mV of saturation. Settling
+after a 50 mV step exceeds 10 ns in 9 of the 30 seeds, at most 13.1 ns, always at the low end.
+The seeds spread C(VREF) with a sigma of 0.021. An estimate from the devices' matching puts most
+of it in the gain cell and the output mirrors.
 
 Band map
 --------
