@@ -2,8 +2,8 @@ Converter fold cascode bias collapsing in the cold
 ==================================================
 
 At ss, 1.62 V, -40 C with low resistors the fold cascodes' gate line sat at 0.11 V, its two sink
-units were in triode by 32 mV and the fold units by 13 mV. The bias diode, a pfet_01v8 of w = 4
-at 3 uA, needed 1.23 V of source-gate voltage in the cold. The diode and the cascodes are now
+units were in triode by 32 mV and the fold units by 13 mV. The bias diode, a pfet_01v8 of w = 4 at
+3 uA, needed 1.23 V of source-gate voltage in the cold. The diode and the cascodes are now
 pfet_01v8_lvt, and the diode is w = 1, denser than the cascodes at their largest current, so the
 fold units keep at least the resistor's drop, which is VREF times a ratio of two res_high_po. With
 the shortest resistor that kept them saturated (110 um), the 30 mismatch seeds at tt, code 8 took
