@@ -1,5 +1,6 @@
-"""Block run: the ring core's frequency against the mixing ratio C at typical, with ideal bench
-currents at code 8 (IRING 30 uA, ITAIL 20 uA) and the output buffer's tap as its load."""
+"""Block run: the drawn ring core's frequency against the mixing ratio C at typical, from its
+extracted netlist, with ideal bench currents (IRING 30 uA, ITAIL 20 uA) and the output buffer's
+tap as its load."""
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,11 +11,14 @@ from itaro import measure, spice
 RATIOS = [round(0.05 * step, 2) for step in range(1, 20)]
 
 
+EXTRACTED = spice.ROOT / "build" / "extracted"
+
+
 def deck(cell, ratio, name, folder):
     header = spice.header("tt_027C_1v80", folder / "tt_header.spice")
     return f"""ring f(c) {cell} at c = {ratio}
 .include {header}
-.include {spice.ROOT / 'ip' / (cell + '.spice')}
+.include {EXTRACTED / (cell + '.spice')}
 vdd vdd 0 1.8
 ven en_src 0 pwl(0 0 1n 0 1.1n 1.8)
 ren en_src en 1k
@@ -47,13 +51,16 @@ def main():
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
+    missing = [cell for cell in ("itaro_ring_core", "itaro_ring_plain") if not (EXTRACTED / f"{cell}.spice").exists()]
+    if missing:
+        raise spice.SimulationError(f"no extracted netlist of {', '.join(missing)}: run signoff extract first")
     folder = Path(args.build).resolve() / "blocks" / "ring_fc"
     folder.mkdir(parents=True, exist_ok=True)
     jobs = [(cell, ratio) for cell in ("itaro_ring_core", "itaro_ring_plain") for ratio in RATIOS]
     with ThreadPoolExecutor(args.jobs) as pool:
         freqs = list(pool.map(lambda job: one(job[0], job[1], folder), jobs))
     nor, plain = freqs[:len(RATIOS)], freqs[len(RATIOS):]
-    lines = ["ring core f(C) at tt, IRING 30 uA, ITAIL 20 uA, schematic",
+    lines = ["ring core f(C) at tt, IRING 30 uA, ITAIL 20 uA, extracted layout",
              "   C   nor ring MHz  step MHz   plain ring MHz"]
     for index, ratio in enumerate(RATIOS):
         step = "" if index == 0 else f"{(nor[index] - nor[index - 1]) / 1e6:8.1f}"

@@ -7,7 +7,8 @@ band-map: logic-cosim
 	  PYTHONPATH=. $(PYTHON) benches/band_map.py --corner $$corner --build $(BUILD) || exit 1; \
 	done
 
-ring-fc:
+ring-fc: layout
+	$(SIGNOFF) extract signoff/ring_core.toml itaro_ring_core itaro_ring_plain
 	PYTHONPATH=. $(PYTHON) benches/ring_fc.py --build $(BUILD)
 
 # tuning and kvco over 30 mismatch samples at typical, outside CI
