@@ -32,7 +32,7 @@ xtapn tap n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .control
 set num_threads=1
 save v(n)
-tran 10p 60n
+tran 10p 90n
 wrdata {name}.txt v(n)
 .endc
 .end
@@ -43,7 +43,7 @@ def one(cell, ratio, folder):
     name = f"{cell}_{ratio:.2f}"
     spice.run(deck(cell, ratio, name, folder), name, folder)
     data = measure.read_table(folder / f"{name}.txt", ["n"])
-    return measure.settled_frequency(data["time"], data["n"], 0.9, 8, 0.001, start=30e-9)
+    return measure.settled_frequency(data["time"], data["n"], 0.9, 8, 0.001, start=50e-9)
 
 
 def main():

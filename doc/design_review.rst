@@ -211,9 +211,13 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
        18.5 uA), and C(1.4 V) is only 0.89 there because the native input device leaves
        saturation.
      - minor
-     - Open.
-     - crossing runs of each block
-     - not built
+     - The shortest bench of each block was run at both supply crossings and at both passive
+       crossings, on the extracted core, and every one held: band codes 3, 10, 7 and 12, CKDIV4
+       193.9 to 202.8 MHz, the bias settled within 40.4 ns. The re-sized ring runs faster at ff,
+       1.98 V than at 1.62 V (999 against 872 MHz at bench currents), and the converter keeps
+       C(1.4 V) at 0.863 or more at ff, 1.62 V. No case needed a row of its own.
+     - crossing runs (make crossings), converter C(VIN) at the crossings
+     - yes
    * - F6
      - A tuning level passed once its last six periods agreed within 0.5%, which a 40 to 50 ns
        exponential does while still several percent off.
