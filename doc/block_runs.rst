@@ -2,14 +2,17 @@ Block runs
 ==========
 
 These runs are not sign-off rows. Each is a make target that writes its table under
-``build/blocks/``; the figures here were copied from the run named with each table. Every figure
-comes from the schematic: transistor netlists with estimated wire loads, nothing drawn.
+``build/``; the figures here were copied from the run named with each table, which also says
+whether they come from the schematic or from the drawn ring core's extracted layout.
 
 Ring core f(C)
 --------------
 
-Run ``make ring-fc`` on 2026-12-25 at commit d1fee0a, at typical, the ring core alone with bench currents at code 8
-(IRING 30 uA, ITAIL 20 uA, C set by the split of ITAIL) and the output buffer's tap as its load.
+Run ``make ring-fc`` on 2026-12-25 at commit 3e4ac81, at typical, from the extracted layout of
+both drawn rings: the ring core alone with bench currents (IRING 30 uA, ITAIL 20 uA, C set by the
+split of ITAIL), EN through a kit buffer and the output buffer's tap as its load. Each figure is
+the mean of the last eight periods of a 90 ns run, which agree with the eight before them within
+0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -18,26 +21,55 @@ Run ``make ring-fc`` on 2026-12-25 at commit d1fee0a, at typical, the ring core 
      - NOR ring (MHz)
      - plain ring (MHz)
    * - 0.05
-     - 723.9
-     - 891.6
+     - 783.8
+     - 991.8
+   * - 0.10
+     - 800.2
+     - 1098.5
    * - 0.25
-     - 765.5
-     - 1151.8
+     - 833.7
+     - 1260.1
    * - 0.50
-     - 811.8
-     - 1261.0
+     - 879.1
+     - 1349.9
    * - 0.75
-     - 855.8
-     - 1343.4
+     - 925.0
+     - 1409.6
+   * - 0.90
+     - 955.7
+     - 1464.4
    * - 0.95
-     - 891.5
-     - 1435.6
+     - 970.2
+     - 1490.2
 
-The NOR ring tunes over 167.6 MHz from C = 0.05 to 0.95, in steps of 8.3 to 12.1 MHz for every
-0.05 of C, so the mixer interpolates over the whole range and the flat region of the review's
-finding R1 is gone. Its period at C = 0.5 lies 1.6% below the mean of the periods at the two ends,
-so C(VREF) = 0.5 sits close to the middle of the period range. The plain ring spans 544.1 MHz over
-the same range, 3.2 times as much.
+The NOR ring moves by 9.0 to 9.5 MHz for every 0.05 of C from C = 0.25 to 0.85 and by up to
+16.4 MHz at the ends, so the mixer interpolates over the whole range. Its period at C = 0.5 lies
+1.36% below the mean of the periods at the two ends. It spans 186.4 MHz from C = 0.05 to 0.95,
+against 498.4 MHz for the plain ring built from the same drawn cells.
+
+The ring core's own configuration runs the same bench currents at its three corners, with the
+layout's DRC, LVS and extraction. Run ``signoff run signoff/ring_core.toml`` on 2026-12-25 at
+commit 37170ec, extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f at C = 0.5 (MHz)
+     - f(0.95) over f(0.05)
+   * - tt, 1.80 V, 27 C
+     - 879.1
+     - 1.231
+   * - ss, 1.62 V, -40 C
+     - 656.4
+     - 1.179
+   * - ff, 1.98 V, 85 C
+     - 999.2
+     - 1.306
+
+At the supply crossings (``make crossings``, same commit) it gives 879.5 MHz at ss, 1.98 V and
+871.8 MHz at ff, 1.62 V at C = 0.5. Both drawn rings measure 90.7 by 33.0 um (the plain ring 92.5
+by 33.0 um), and their ring nodes carry 2.8 to 7.6 fF of wiring each.
 
 Converter C(VIN)
 ----------------
