@@ -10,17 +10,21 @@ TARGET_MHZ = 800.0
 CENTRE_STEPS = (7, 8, 9, 10)
 
 
-def measure(corner, build, jobs):
+def measure(corner, build, jobs, extracted):
     folder = Path(build).resolve() / "blocks" / f"band_map_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["ITARO_CORNER"] = corner
     os.environ["SIGNOFF_DIR"] = str(folder)
-    from itaro import vco
+    from itaro import spice, vco
+
+    if extracted:
+        os.environ["SIGNOFF_NETLIST"] = str(spice.drawn_netlist(folder, extracted))
 
     with ThreadPoolExecutor(jobs) as pool:
         freqs = list(pool.map(lambda code: vco.frequency_at(code, 0.9, f"code{code:02d}", 60)[0], range(16)))
     given = os.environ.get("SIGNOFF_NETLIST")
-    view = f"netlists of {given}" if given else "schematic"
+    view = ("ring core extracted, other blocks schematic" if extracted else
+            f"netlists of {given}" if given else "schematic")
     lines = [f"band map at {corner}, VCTRL = VREF, {view}", "code  f MHz  step %"]
     for code, freq in enumerate(freqs):
         step = "" if code == 0 else f"{100 * (freq / freqs[code - 1] - 1):6.2f}"
@@ -96,12 +100,14 @@ def main():
     parser.add_argument("--spread", action="store_true")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--extracted", default="build/extracted/itaro_ring_core.spice",
+                        help="the ring core's extracted netlist, or an empty string for its schematic")
     args = parser.parse_args()
     if args.spread:
         from itaro.spice import CORNERS
         spread(list(CORNERS), args.build)
     elif args.corner:
-        measure(args.corner, args.build, args.jobs)
+        measure(args.corner, args.build, args.jobs, args.extracted)
     else:
         parser.error("give --corner NAME or --spread")
 

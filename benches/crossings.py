@@ -24,9 +24,7 @@ def bias_start(corner, folder):
 
 def function(corner, folder, extracted):
     """Band search and CKDIV4 at VREF, the ring core taken from its extracted netlist."""
-    netlist = folder / "cells.spice"
-    parts = [spice.ROOT / "ip" / f"{block}.spice" for block in ("itaro_bias", "itaro_converter", "itaro_outbuf")]
-    netlist.write_text("".join(path.read_text() + "\n" for path in parts + [extracted]))
+    netlist = spice.drawn_netlist(folder, extracted)
     env = dict(os.environ, ITARO_CORNER=corner, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist),
                PYTHONPATH=str(spice.ROOT))
     env.pop("SIGNOFF_HEADER", None)
@@ -42,9 +40,7 @@ def main():
     parser.add_argument("--build", default="build")
     parser.add_argument("--extracted", default="build/extracted/itaro_ring_core.spice")
     args = parser.parse_args()
-    extracted = Path(args.extracted).resolve()
-    if not extracted.exists():
-        raise spice.SimulationError(f"{extracted} is missing: run signoff extract first")
+    extracted = Path(args.extracted)
     lines = ["passive crossings, ring core extracted, other blocks schematic"]
     for corner in CROSSINGS:
         folder = Path(args.build).resolve() / "crossings" / corner

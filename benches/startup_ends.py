@@ -17,9 +17,7 @@ def main():
     parser.add_argument("--build", default="build")
     parser.add_argument("--extracted", default="build/extracted/itaro_ring_core.spice")
     args = parser.parse_args()
-    extracted = Path(args.extracted).resolve()
-    if not extracted.exists():
-        raise spice.SimulationError(f"{extracted} is missing: run signoff extract first")
+    extracted = Path(args.extracted)
     lines = ["start-up at typical under mismatch, ring core extracted, other blocks schematic"]
     for vctrl, seed in CASES:
         folder = Path(args.build).resolve() / "startup_ends" / f"vctrl_{vctrl:.1f}_seed{seed}"
@@ -30,9 +28,7 @@ def main():
         if switched != 1 or seeded != 1:
             raise spice.SimulationError("the model header has no single mismatch switch and seed")
         (folder / "header.spice").write_text(header)
-        netlist = folder / "cells.spice"
-        parts = [spice.ROOT / "ip" / f"{block}.spice" for block in ("itaro_bias", "itaro_converter", "itaro_outbuf")]
-        netlist.write_text("".join(path.read_text() + "\n" for path in parts + [extracted]))
+        netlist = spice.drawn_netlist(folder, extracted)
         env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                    SIGNOFF_NETLIST=str(netlist), ITARO_CORNER="tt_027C_1v80", PYTHONPATH=str(spice.ROOT))
         result = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "startup.py"), "--vctrl", str(vctrl)],

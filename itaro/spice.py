@@ -97,6 +97,18 @@ def includes(top=True, logic="cosim", cells=True):
     return "\n".join(lines)
 
 
+def drawn_netlist(folder, extracted=None):
+    """One netlist of the analog blocks with the ring core taken from its extracted layout, for
+    runs made outside signoff; returns its path."""
+    extracted = Path(extracted or ROOT / "build" / "extracted" / "itaro_ring_core.spice").resolve()
+    if not extracted.exists():
+        raise SimulationError(f"{extracted} is missing: run signoff extract first")
+    parts = [ROOT / "ip" / f"{block}.spice" for block in ("itaro_bias", "itaro_converter", "itaro_outbuf")]
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join(part.read_text() + "\n" for part in parts + [extracted]))
+    return path
+
+
 def run(deck, name, directory=None):
     """Run one ngspice deck in batch mode and return what it printed."""
     directory = Path(directory or workdir())

@@ -1,8 +1,10 @@
 .PHONY: band-map ring-fc
 
-BAND_MAP_CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_085C_1v98 ss_n40C_1v98 ff_085C_1v62
+BAND_MAP_CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_085C_1v98 ss_n40C_1v98 ff_085C_1v62 \
+  ss_n40C_1v62_rlow ff_085C_1v98_rhigh
 
-band-map: logic-cosim
+band-map: logic-cosim layout
+	$(SIGNOFF) extract signoff/ring_core.toml itaro_ring_core
 	for corner in $(BAND_MAP_CORNERS); do \
 	  PYTHONPATH=. $(PYTHON) benches/band_map.py --corner $$corner --build $(BUILD) || exit 1; \
 	done
