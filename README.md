@@ -12,7 +12,7 @@ off, and counts its own frequency against a 100 MHz reference for a production t
  VTLO  --+-- test mux -- VIN --+                        IFAST, ISLOW
  VTHI  --+      ^ TSEL         converter (VIN - VREF) ---------------+
  VREF  ------------------------+   ^ ITAIL                           v
- EN ----> bias: beta multiplier ---+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
+ EN ----> bias: threshold ref. ----+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
           with start-up leg            +------- IRING ----------> (NOR ring)         TSPC /2 ------> CKDIV2
                                                                                      TSPC /2 ------> CKDIV4
  TEST_EN, WIN_LONG, REF_CLK, EN ---> test logic <--- CKCNT (CKDIV4 gated by TEST_EN)
@@ -49,19 +49,27 @@ at 0.4 V to 883.9 MHz at 1.4 V.
 
 ## Use
 
-The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, Python 3 with numpy and
-pytest, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that CI
-runs on every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off;
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, netgen and
+KLayout (which `signoff` runs on the layout), Python 3 with numpy, pytest and gdstk, the SKY130
+PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that CI runs on every
+configuration in `signoff/`: `signoff/itaro.toml` holds every row of the specification, and
+`signoff/ring_core.toml` signs off the drawn ring core (DRC, LVS, extraction and its own
+frequency rows). Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make run` | the whole VCO at typical: band search, f at mid control and the tuning curve |
+| `make layout` | draws the ring core and the plain ring with `layout/ring_core.py` into `build/layout/` |
 | `make test` | builds everything from source, runs the pytest cases, runs `signoff run` on each configuration and prints `signoff/pending` |
 
 Block runs that are not sign-off rows are make targets whose results are kept in
-[doc/block_runs.rst](doc/block_runs.rst): `make ring-fc`, `make converter-cvin`, `make band-map`
-and `make bias-dac`. `make sizing` prints the sizes that the netlists use.
+[doc/block_runs.rst](doc/block_runs.rst): `make ring-fc`, `make converter-cvin`,
+`make converter-mismatch`, `make band-map`, `make band-spread` and `make bias-dac`. Runs too long
+for CI are make targets whose results are kept in [doc/results.rst](doc/results.rst):
+`make mismatch-tuning` (tuning and Kvco over 30 mismatch samples), `make crossings` (the shortest
+bench of each block at the supply and passive crossings) and `make startup-ends` (start-up with
+VCTRL at 0.4 and 1.4 V under mismatch). `make sizing` prints the sizes that the netlists use.
 
 ## Pins
 
@@ -115,10 +123,11 @@ figure equal to run S2. An earlier CI run at commit 80da27b took 883 s.
 | folder | contents |
 |---|---|
 | ip/ | one SPICE file for each block and the top level |
+| layout/ | the gdstk script of the ring core and the plain ring, and its picture's script |
 | rtl/, logic/ | test logic and the scripts that make its kit-cell and d_cosim views |
 | sizing/ | sizing scripts; their ngspice tables are build products |
 | benches/ | sign-off benches and block runs |
 | itaro/ | measurement code used by the benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest cases, the logic's Icarus bench and the planted faults |
-| doc/ | design review, results, block runs and notes on design failures |
+| doc/ | design review, results, block runs, notes on design failures and the layout picture |
