@@ -1,14 +1,176 @@
 Results
 =======
 
-This document records the whole sign-off runs of the Itaro VCO and what each gave. Every figure
-here comes from the schematic: transistor netlists of every analog block with estimated wire
-loads, and the test logic as kit cells (power-down) or as its RTL in Icarus through d_cosim (test
-mode). Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not
-exist yet.
+This document records the whole sign-off runs of the Itaro VCO and the longer runs kept outside
+CI. From run S5 on, the ring core and the plain ring are simulated from the extracted netlists of
+their drawn layout (capacitance only, Magic), and the bias, converter and output buffer from their
+schematics with estimated wire loads. The test logic is simulated as kit cells (power-down) or as
+its RTL in Icarus through d_cosim (test mode and start-up). The model does not exist yet. Runs S1
+to S4 were made on the first circuit, with every block a schematic.
 
-Run S4, CI
-----------
+Run S5
+------
+
+``signoff run signoff/itaro.toml`` on 2026-12-25 at commit 58b5cb0, signoff 1.6c, ring core
+extracted, other blocks schematic. The run took 3258 s of wall time while a 30-sample mismatch run
+and a band map shared the machine, so the test-mode runs and mismatch sample 7 reached signoff's
+30-minute limit and gave no value. Every other row that is built was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+     - status
+   * - function_tt: CKDIV4 at VREF, best code (MHz)
+     - 194 to 206
+     - 199.75 (code 5)
+     -
+     -
+     - met
+   * - function: CKDIV4 at VREF, best code (MHz)
+     - 190 to 210
+     - 199.75
+     - 202.32 (code 12)
+     - 196.99 (code 7)
+     - met
+   * - tuning_low: lowest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at most 776
+     - 724.1
+     - 755.8
+     - 699.2
+     - met
+   * - tuning_high: highest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at least 824
+     - 873.6
+     - 842.9
+     - 898.3
+     - met
+   * - kvco: largest in 50 mV steps (MHz/V)
+     - at most 400
+     - 169.7
+     - 132.9
+     - 295.1
+     - met
+   * - technique: NOR span over plain span
+     - at most 0.6
+     - 0.3703
+     -
+     -
+     - met
+   * - startup: EN to settled period (ns)
+     - at most 100
+     - 46.6
+     - 46.9
+     - 51.4
+     - met
+   * - bias_start: EN to settled reference (ns)
+     - at most 50
+     - 25.3
+     - 27.7
+     - 30.2
+     - met
+   * - bias_ramp: reference after a supply ramp (%)
+     - 98 to 102
+     - 100
+     - 100
+     - 100
+     - met
+   * - powerdown: supply current, EN low (uA)
+     - at most 1
+     -
+     -
+     - 0.0600
+     - met
+   * - active: supply current, test logic idle (mA)
+     - at most 1.2
+     - 0.5421
+     -
+     -
+     - met
+   * - phase_noise, stretch: at 1 MHz (dBc/Hz)
+     - at most -85
+     - -72.7
+     - -73.5
+     - -70.5
+     - missed, stretch
+
+Crossings
+---------
+
+Run ``make crossings`` on 2026-12-25 with the netlists of commit 2d6b474, those of run S5: the shortest
+bench of each block at the supply crossings, through signoff's ``--at``, and at the passive
+crossings, through the project's own model headers. The ring core is extracted, the other blocks
+are schematics. The converter's own C(VIN) run covers the same crossings (Block runs, Converter
+C(VIN)). The test logic has no corner of its own in these runs, since its d_cosim view runs the
+RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - bias settles (ns)
+     - IRING, code 8 (uA)
+     - best code
+     - f at VREF (MHz)
+     - CKDIV4 (MHz)
+   * - ss, 1.98 V, -40 C
+     - 20.9
+     - 36.5
+     - 3
+     - 812.1
+     - 202.80
+   * - ff, 1.62 V, 85 C
+     - 28.3
+     - 22.5
+     - 10
+     - 794.7
+     - 198.56
+   * - ss, 1.62 V, -40 C, low resistors
+     - 27.3
+     - 48.0
+     - 7
+     - 800.2
+     - 200.06
+   * - ff, 1.98 V, 85 C, high resistors
+     - 40.4
+     - 16.1
+     - 12
+     - 774.5
+     - 193.85
+
+Every case meets the function row's 190 to 210 MHz and the bias rows, so none became a row of
+its own. The ring core alone at bench currents runs at 879.5 MHz at ss, 1.98 V and 871.8 MHz at
+ff, 1.62 V, with f(0.95) over f(0.05) of 1.23 at both.
+
+Start-up at the ends of the control range
+-----------------------------------------
+
+Run ``make startup-ends`` on 2026-12-25 with the netlists of commit 2d6b474, at typical, ring core extracted, other
+blocks schematic: the start-up bench with VCTRL at 0.4 V under mismatch seed 1 and at 1.4 V under
+seed 2, each after its own band search at VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCTRL
+     - seed
+     - code
+     - EN to every period within 2% (ns)
+   * - 0.4 V
+     - 1
+     - 4
+     - 61.1
+   * - 1.4 V
+     - 2
+     - 6
+     - 42.7
+
+Run S4, CI, first circuit
+-------------------------
 
 ``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 0378a77 ("Reasons beside
 the switch, NAND and divider sizes"), after the sizing scripts and block runs moved to the
@@ -16,16 +178,16 @@ project's one ngspice runner and comments were added beside sizes; no device cha
 1095 s, 1015 s of it in the spec check; 24 pytest cases passed; verdict SIGNOFF OPEN. Every figure
 in the spec check's table equals run S2's.
 
-Run S3, CI
-----------
+Run S3, CI, first circuit
+-------------------------
 
 ``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 80da27b ("One model header
 for every sizing script and block run"), which changed no netlist after run S2. Wall time 883 s,
 809 s of it in the spec check; 24 pytest cases passed; verdict SIGNOFF OPEN, every failing row on
 the pending list. Every figure in the spec check's table equals run S2's.
 
-Run S2
-------
+Run S2, first circuit
+---------------------
 
 ``signoff run signoff/itaro.toml`` on 2026-12-25, at commit d1fee0a ("NOR starving width from the
 sizing script at 6.5 uA/um"), signoff 1.6c. The spec check took 1656 s of wall time while two
@@ -215,8 +377,8 @@ steering width follows it. Both are the design review's finding M4, still open. 
 misses the band because the ring's frequency at a fixed code spreads 2.81 times over the corners,
 finding D2.
 
-Run S1
-------
+Run S1, first circuit
+---------------------
 
 The first whole run, on 2026-12-25 before the band search was fitted, took 16.5 minutes of wall
 time and 60 minutes of CPU time. Its band search failed at ss, and its typical figures (f at VREF
