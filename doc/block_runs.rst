@@ -487,13 +487,12 @@ The fixed-code spread over the five corners is 1.78 at code 8 and at most 2.11, 
 the schematic ring at that commit, 800 MHz lies below code 0 at every corner, so this map cannot
 place the target. The map of the drawn ring core below does.
 
-The same script was run with the ring core as drawn: ``SIGNOFF_NETLIST=build/bias/extracted/cells.spice
-python3 benches/band_map.py --corner NAME --build build/bias/extracted`` for each corner, then
-``--spread``, on 2026-12-25. The cell file is the one that ``signoff sim signoff/itaro.toml
-function`` writes: the ring core extracted by Magic from the layout built at commit ef88b73, with
-the bias, converter and output buffer from the schematic. The script ran at commit 5b79d71, whose
-frequency measurement is the same as at ef88b73, and it labelled its tables "schematic", a label
-that has since been corrected.
+The map of the drawn ring core: ``make band-map`` on 2026-12-25 in a checkout of commit 175a378,
+whose circuits and layout are those of commit 2d6b474 (runs S5 and S6), then ``make
+band-spread``. The ring core is extracted by Magic from its layout; the bias,
+converter and output buffer are schematics. The seven corners are the three sign-off corners, the
+two supply crossings and the two passive crossings, where the resistors sit at the opposite corner
+to the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -507,53 +506,77 @@ that has since been corrected.
      - largest step elsewhere
      - 800 MHz
    * - tt, 1.80 V, 27 C
-     - 667.8
-     - 881.3
-     - 1121.0
-     - 1.679
-     - 2.72%
-     - 4.01%
-     - codes 4 and 5
+     - 664.4
+     - 877.1
+     - 1116.5
+     - 1.680
+     - 2.73%
+     - 4.00%
+     - codes 5 and 6
    * - ss, 1.62 V, -40 C
-     - 502.9
-     - 716.7
-     - 869.0
-     - 1.728
-     - 2.86%
-     - 5.43%
+     - 500.3
+     - 717.5
+     - 879.1
+     - 1.757
+     - 2.95%
+     - 5.52%
      - codes 11 and 12
    * - ff, 1.98 V, 85 C
-     - 434.0
-     - 831.7
-     - 1156.3
-     - 2.664
-     - 4.83%
-     - 11.68%
+     - 426.6
+     - 825.1
+     - 1150.6
+     - 2.697
+     - 4.90%
+     - 11.81%
      - codes 7 and 8
    * - ss, 1.98 V, -40 C
-     - 735.1
-     - 971.0
-     - 1237.7
-     - 1.684
+     - 731.2
+     - 965.6
+     - 1230.9
+     - 1.683
      - 2.77%
-     - 4.05%
+     - 4.04%
      - codes 2 and 3
    * - ff, 1.62 V, 85 C
-     - 528.0
-     - 751.3
-     - 978.2
-     - 1.853
-     - 3.10%
-     - 5.45%
+     - 524.8
+     - 747.8
+     - 974.5
+     - 1.857
+     - 3.08%
+     - 5.49%
      - codes 10 and 11
+   * - ss, 1.62 V, -40 C, low resistors
+     - 607.7
+     - 817.1
+     - 935.9
+     - 1.540
+     - 2.24%
+     - 4.74%
+     - codes 6 and 7
+   * - ff, 1.98 V, 85 C, high resistors
+     - 254.7
+     - 591.1
+     - 935.9
+     - 3.675
+     - 7.15%
+     - 13.19%
+     - codes 12 and 13
 
-With the drawn ring core the fixed-code spread is 1.36 at code 8 and at most 1.69, at code 0, and
-800 MHz falls between codes 2 and 12 at all five corners. The steps above 9% lie at ff, 1.98 V
-from code 0 to code 4 (434 to 649 MHz), where the ring's frequency grows faster than its current.
-The DAC's own steps there are below 8.8%. ``signoff sim signoff/itaro.toml function --corner NAME``
-in the same checkout of commit ef88b73 chose code 5 (803.4 MHz, CKDIV4 200.78 MHz) at tt, code 12
-(796.8 MHz, 198.88 MHz) at ss, 1.62 V, -40 C and code 7 (794.2 MHz, 198.78 MHz) at ff, 1.98 V,
-85 C, with the ring core extracted and the other blocks from the schematic.
+800 MHz falls between codes 2 and 13 at all seven corners. The fixed-code spread, largest over
+smallest frequency, is 1.63 at code 8 and at most 2.87, at code 0; the high-resistor ff corner sets
+both, and over the other six corners it is 1.35 at code 8 and at most 1.71. Steps above the plan's
+9% lie at ff, 1.98 V, from code 0 to code 5 (up to 11.81%), and at ff with high resistors from
+code 0 to code 6 (up to 13.19%): at the lowest currents the fast ring's frequency grows faster than
+its current, while the DAC's own steps stay below 8.8%. These steps lie away from the codes that
+the band search picks at those corners (7 and 12), where the steps on either side are at most
+4.90% and 7.65%, so every
+function row stays reachable. The coarse low codes at ff are left open: reaching them at 800 MHz
+would take a part about 40% slower than the ff corner, but they widen the band map's gaps for any
+later use of the low codes.
+
+``signoff sim`` of the function bench in run S6 chose code 5 (CKDIV4 199.75 MHz) at tt, code 12
+(202.32 MHz) at ss, 1.62 V, -40 C and code 7 (196.99 MHz) at ff, 1.98 V, 85 C; the crossing runs
+(Results, Crossings) chose codes 3, 10, 7 and 12.
 
 Band DAC
 --------

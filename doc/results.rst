@@ -8,6 +8,135 @@ schematics with estimated wire loads. The test logic is simulated as kit cells (
 its RTL in Icarus through d_cosim (test mode and start-up). The model does not exist yet. Runs S1
 to S4 were made on the first circuit, with every block a schematic.
 
+Run S6, CI
+----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 175a378 ("Results: run S5 on
+the drawn core, the crossings and the start-up at both ends of the control range"), signoff 1.6c,
+ring core extracted, other blocks schematic. Wall time 2189 s, 2012 s of it in the spec check,
+while a band map used two threads of the machine; 29 pytest cases passed. Verdicts: itaro SIGNOFF
+OPEN, every failing item on the pending list; ring_core SIGNOFF PASS (drc, lvs, pex, spec and
+faults). Every figure that run S5 also measured is the same; this run adds the test-mode and
+mismatch figures that run S5 lost to the time limit. The mismatch column is the worst of eight
+fixed-seed samples at typical, each with its own band code (codes 4, 5, 3, 7, 4, 6, 5 and 4; f at
+VREF from 790.9 to 811.9 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+     - mismatch, worst of 8
+     - status
+   * - function_tt: CKDIV4 at VREF, best code (MHz)
+     - 194 to 206
+     - 199.75 (code 5)
+     -
+     -
+     -
+     - met
+   * - function: CKDIV4 at VREF, best code (MHz)
+     - 190 to 210
+     - 199.75
+     - 202.32 (code 12)
+     - 196.99 (code 7)
+     -
+     - met
+   * - tuning_low: lowest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at most 776
+     - 724.1
+     - 755.8
+     - 699.2
+     - 743.1 (sample 4)
+     - met
+   * - tuning_high: highest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at least 824
+     - 873.6
+     - 842.9
+     - 898.3
+     - 847.2 (sample 5)
+     - met
+   * - kvco: largest in 50 mV steps (MHz/V)
+     - at most 400
+     - 169.7
+     - 132.9
+     - 295.1
+     - 217.6 (sample 3)
+     - met
+   * - technique: NOR span over plain span
+     - at most 0.6
+     - 0.3703
+     -
+     -
+     -
+     - met
+   * - startup: EN to settled period (ns)
+     - at most 100
+     - 46.6
+     - 46.9
+     - 51.4
+     -
+     - met
+   * - bias_start: EN to settled reference (ns)
+     - at most 50
+     - 25.3
+     - 27.7
+     - 30.2
+     -
+     - met
+   * - bias_ramp: reference after a supply ramp (%)
+     - 98 to 102
+     - 100
+     - 100
+     - 100
+     -
+     - met
+   * - powerdown: supply current, EN low (uA)
+     - at most 1
+     -
+     -
+     - 0.0600
+     -
+     - met
+   * - active: supply current, test logic idle (mA)
+     - at most 1.2
+     - 0.5421
+     -
+     -
+     -
+     - met
+   * - testmode: 32-cycle count error (counts)
+     - at most 1
+     - 0.108
+     - 0.536
+     - 0.116
+     -
+     - met
+   * - phase_noise, stretch: at 1 MHz (dBc/Hz)
+     - at most -85
+     - -72.7
+     - -73.5
+     - -70.5
+     -
+     - missed, stretch
+   * - model, logic and flow rows
+     -
+     -
+     -
+     -
+     -
+     - not built
+
+The technique row's spans are 149.7 MHz for the NOR ring and 404.2 MHz for the plain ring; over
+f at VREF they are 0.1875 and 0.3539. The test-mode window's counts at VTLO and VTHI are 58 and 70
+at typical, 61 and 67 at ss and 56 and 72 at ff. Wall time of each bench run as the spec check
+reported it, in seconds: tuning 720 to 927 for each of its eleven runs (three
+corners and eight samples), testmode 759 to 821, technique 346, startup 233 to 251, active 158,
+function 70 to 103, phase_noise 15 to 20, powerdown 19, bias_start 9 to 14.
+
 Run S5
 ------
 

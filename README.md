@@ -21,31 +21,40 @@ off, and counts its own frequency against a 100 MHz reference for a production t
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads,
-nothing drawn yet) and names its run, which is recorded with all its figures in the document
-[doc/results.rst](doc/results.rst). Rows not met yet stand in [signoff/pending](signoff/pending).
+The ring core and the plain ring are simulated from the extracted netlists of their drawn layout
+(Magic, capacitance only); the bias, converter and output buffer are schematics with estimated
+wire loads. Every figure below comes from run S6, the CI run of 2026-12-25 at commit 175a378,
+which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs. Rows
+not met yet, and parts not built yet, stand in [signoff/pending](signoff/pending). The mismatch
+figures are the worst of eight fixed-seed samples at typical, each with its own band code.
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| function_tt, CKDIV4 at VREF with the best code | 194 to 206 MHz | 199.88 MHz (code 7) | | met |
-| function, the same over corners | 190 to 210 MHz | 199.88 MHz | 151.86 MHz, ss 1.62 V -40 C | missed |
-| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 704.7 MHz | 726.7 MHz, mismatch sample 8 | met; one mismatch sample gives no value |
-| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 883.9 MHz | 643.2 MHz, ss 1.62 V -40 C | missed |
-| kvco, largest in 50 mV steps | at most 400 MHz/V | 214.0 MHz/V | 727.8 MHz/V, mismatch sample 7 | missed |
-| technique, NOR span over plain span | at most 0.6 | 0.2992 | | met |
-| startup, EN to settled period | at most 100 ns | 54.4 ns | 77.0 ns, ss 1.62 V -40 C | met |
-| bias_start, EN to settled reference | at most 50 ns | 26.5 ns | 27.0 ns, ss 1.62 V -40 C | met |
+| function_tt, CKDIV4 at VREF with the best code | 194 to 206 MHz | 199.75 MHz (code 5) | | met |
+| function, the same over corners | 190 to 210 MHz | 199.75 MHz | 196.99 MHz (code 7), ff 1.98 V 85 C | met |
+| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 724.1 MHz | 755.8 MHz, ss 1.62 V -40 C | met |
+| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 873.6 MHz | 842.9 MHz, ss 1.62 V -40 C | met |
+| kvco, largest in 50 mV steps | at most 400 MHz/V | 169.7 MHz/V | 295.1 MHz/V, ff 1.98 V 85 C | met |
+| tuning_low, mismatch | at most 776 MHz | | 743.1 MHz, sample 4 | met |
+| tuning_high, mismatch | at least 824 MHz | | 847.2 MHz, sample 5 | met |
+| kvco, mismatch | at most 400 MHz/V | | 217.6 MHz/V, sample 3 | met |
+| technique, NOR span over plain span | at most 0.6 | 0.3703 | | met |
+| startup, EN to settled period | at most 100 ns | 46.6 ns | 51.4 ns, ff 1.98 V 85 C | met |
+| bias_start, EN to settled reference | at most 50 ns | 25.3 ns | 30.2 ns, ff 1.98 V 85 C | met |
 | bias_ramp, reference after a supply ramp | 98 to 102 % | 100 % | 100 % | met |
-| powerdown, supply current with EN low | at most 1 uA | | 0.0326 uA, ff 1.98 V 85 C | met |
-| active, supply current running | at most 1.2 mA | 0.4106 mA | | met |
-| testmode, 32-cycle count error | at most 1 count | 0.58 | 0.636, ss 1.62 V -40 C | met |
-| phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -73.3 dBc/Hz | -72.7 dBc/Hz, ss 1.62 V -40 C | missed |
+| powerdown, supply current with EN low | at most 1 uA | | 0.0600 uA, ff 1.98 V 85 C | met |
+| active, supply current running | at most 1.2 mA | 0.5421 mA | | met |
+| testmode, 32-cycle count error | at most 1 count | 0.108 | 0.536, ss 1.62 V -40 C | met |
+| phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -72.7 dBc/Hz | -70.5 dBc/Hz, ff 1.98 V 85 C | missed |
 | model, logic bench, logic reset, flow rows | | | | not built |
 
-All figures: run S2, the whole `signoff run` of 2026-12-25 at commit d1fee0a, from the schematic;
-the CI runs at commits 80da27b and 0378a77 gave the same figures.
-The f at VREF is 798.2 MHz at typical with code 7, and the tuning curve there runs from 704.7 MHz
-at 0.4 V to 883.9 MHz at 1.4 V.
+The drawn ring core alone passes its own configuration, `signoff/ring_core.toml` (DRC, LVS,
+extraction and its frequency rows), with an area of 2994.9 um² (3055 um² for the plain ring).
+The same doc records the runs kept outside CI: the band and function runs at the supply and
+passive crossings, start-up with VCTRL at both ends of its range, and tuning and Kvco over 30
+mismatch samples.
+
+![ring core layout](doc/ring_core_layout.png)
 
 ## Use
 
@@ -95,28 +104,24 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 | valid | output | high for 8 reference cycles once the count is complete |
 | phase | output | low for the VTLO window, high for the VTHI window |
 
-## CPU time
+## Run time
 
-CPU time of each bench at typical, one ngspice thread, measured on 2026-12-25 at commit d1fee0a with
-`signoff sim signoff/itaro.toml BENCH --corner tt_027C_1v80 --samples 0` under `/usr/bin/time`
-(user plus system seconds). The whole run takes each bench at three corners, and the tuning
-bench also at eight mismatch samples.
+The whole of CI, `.ci/run` on a fresh clone with an empty HOME (run S6, commit 175a378), took
+2189 s of wall time on 8 cores, 2012 s of it in the spec check, while another run used two of
+the cores. That misses the aim of 30 minutes for the whole of CI. The spec check reported these
+wall times for each bench run, with the ring core extracted:
 
-| bench | CPU time at typical (s) |
-|---|---|
-| function | 26.7 |
-| tuning | 203.6 |
-| technique | 91.9 |
-| startup | 120.5 |
-| bias_start | 10.1 |
-| active | 52.9 |
-| powerdown | 15.4 |
-| testmode | 549.3 |
-| phase_noise | 1.9 |
-
-CI, `.ci/run` on a fresh clone with an empty HOME at commit 0378a77 on 2026-12-25, took 1095 s of
-wall time on 8 cores, 1015 s of it in the spec check; its verdict was SIGNOFF OPEN, with every
-figure equal to run S2. An earlier CI run at commit 80da27b took 883 s.
+| bench | runs | wall time of one run (s) |
+|---|---|---|
+| tuning | 3 corners and 8 mismatch samples | 720 to 927 |
+| testmode | 3 corners | 759 to 821 |
+| technique | typical | 346 |
+| startup | 3 corners | 233 to 251 |
+| active | typical | 158 |
+| function | 3 corners | 70 to 103 |
+| powerdown | ff 1.98 V 85 C | 19 |
+| phase_noise | 3 corners | 15 to 20 |
+| bias_start | 3 corners | 9 to 14 |
 
 ## Layout of the repository
 
