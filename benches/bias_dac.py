@@ -40,7 +40,9 @@ MARGIN_MIN = 45.0
 NOISE_FREQUENCIES = (1e6, 10e6)
 
 RING_LOAD = "sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78"
-TAIL_LOAD = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+RING_SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98"
+TAIL_LOAD = "sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+TAIL_CASCODE = "sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58"
 
 
 def header(corner):
@@ -62,9 +64,16 @@ def instance(code, copy, ring, tail):
 
 
 def diode_load(node, copy, name, model):
-    return (f"c{name}_{copy} {node} 0 30f\n"
-            f"v{name}_{copy} {node} {name}_load_{copy} 0\n"
-            f"x{name}_load_{copy} {name}_load_{copy} {name}_load_{copy} 0 0 {model}\n")
+    """The input that the line feeds: the ring core's diode behind its switch, or the
+    converter's two diodes under their cascodes."""
+    load = f"{name}_load_{copy}"
+    lines = f"c{name}_{copy} {node} 0 30f\nv{name}_{copy} {node} {load} 0\n"
+    if model == RING_LOAD:
+        return (lines + f"x{name}_switch_{copy} {load} high {name}_gate_{copy} 0 {RING_SWITCH}\n"
+                + f"x{name}_load_{copy} {load} {name}_gate_{copy} 0 0 {model}\n")
+    return lines + "".join(f"x{name}_cascode_{half}_{copy} {load} vref_in {name}_diode_{copy} 0 {TAIL_CASCODE}\n"
+                           f"x{name}_load_{half}_{copy} {name}_diode_{copy} {load} 0 0 {model}\n"
+                           for half in "ab")
 
 
 class Bench:
@@ -81,6 +90,7 @@ class Bench:
         deck = (f"bias dac {name}, {corner}\n" + header(corner)
                 + f".include {netlist}\n"
                 + f"vsupply vdd 0 {supply}\nvhigh high 0 {{vdd}}\n"
+                + "vref_source vref_drive 0 0.9\nrref vref_drive vref_in 1k\n"
                 + sources[enable] + "ren en_drive en 1k\n"
                 + body + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
         try:
@@ -337,7 +347,7 @@ def main():
     table_path = build / "blocks" / "bias_dac.txt"
 
     lines = ["itaro_bias band dac, schematic, from an EN-edge transient (currents averaged 150 to 200 ns)",
-             "loads: nfet_01v8 diodes W=4.6 L=0.5 (IRING) and W=2 L=0.5 (ITAIL), 30 fF each", ""]
+             "loads: the ring core's switched W=4.6 diode (IRING) and the converter's two W=8 diodes under W=16 cascodes at 0.9 V (ITAIL), 30 fF each", ""]
     missed = []
     with ThreadPoolExecutor(args.jobs) as pool:
         tables = dict(zip(CORNERS, pool.map(bench.code_table, CORNERS)))

@@ -1,4 +1,4 @@
-bias start-up from the EN edge and from a supply ramp, with the ring core and converter input diodes as loads
+bias start-up from the EN edge and from a supply ramp, loaded by the ring core and converter inputs
 
 .include ../ip/itaro_bias.spice
 
@@ -13,13 +13,19 @@ rband1 band1 0 1k
 rband0 band0 0 1k
 xbias vdd 0 en band3 band2 band1 band0 iring itail itaro_bias
 
-* loads of the EN-edge copy
+* loads of the EN-edge copy: the ring core's switched diode and the converter's cascoded diodes
+vref_drive vref_source 0 0.9
+rref vref_source vref_load 1k
 cring iring 0 30f
 vring iring ring_load 0
-xring_load ring_load ring_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xring_switch ring_load vdd ring_gate 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xring_load ring_load ring_gate 0 0 sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 ctail itail 0 30f
 vtail itail tail_load 0
-xtail_load tail_load tail_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_a tail_load vref_load tail_diode 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail_cascode_b tail_load vref_load tail_diode 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail_load_a tail_diode tail_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_load_b tail_diode tail_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * supply ramp over 1 us with EN and band3 following the supply
 vramp vdd_ramp 0 pwl(0 0 1u {vdd})
@@ -33,10 +39,14 @@ xramp vdd_ramp 0 en_ramp band3_ramp band2_ramp band1_ramp band0_ramp iring_ramp 
 * loads of the ramp copy
 cring_ramp iring_ramp 0 30f
 vring_ramp iring_ramp ring_load_ramp 0
-xring_load_ramp ring_load_ramp ring_load_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xring_switch_ramp ring_load_ramp vdd_ramp ring_gate_ramp 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xring_load_ramp ring_load_ramp ring_gate_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 ctail_ramp itail_ramp 0 30f
 vtail_ramp itail_ramp tail_load_ramp 0
-xtail_load_ramp tail_load_ramp tail_load_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_cascode_a_ramp tail_load_ramp vref_load tail_diode_ramp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail_cascode_b_ramp tail_load_ramp vref_load tail_diode_ramp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail_load_a_ramp tail_diode_ramp tail_load_ramp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_load_b_ramp tail_diode_ramp tail_load_ramp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1
