@@ -298,6 +298,235 @@ seed 2, each after its own band search at VREF.
      - 6
      - 42.7
 
+Mismatch over 30 samples
+------------------------
+
+Run ``make mismatch-tuning`` on 2026-12-25, started at commit 175a378 (circuits and layout of
+commit 2d6b474, those of runs S5 and S6), at typical, ring core extracted, other blocks schematic:
+the tuning bench at 30 fixed-seed mismatch samples, each after its own band search at VREF. It took
+51 minutes of wall time on 8 cores, about 15 of them beside another sign-off run. Samples 1 to 8
+are the seeds of the sign-off run and gave the same figures as run S6. Every sample meets all three
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - mean
+     - sigma
+     - worst, sample
+   * - tuning_low: lowest f (MHz)
+     - at most 776
+     - 725.4
+     - 13.1
+     - 751.5, sample 14
+   * - tuning_high: highest f (MHz)
+     - at least 824
+     - 870.2
+     - 14.3
+     - 842.1, sample 21
+   * - kvco: largest in 50 mV steps (MHz/V)
+     - at most 400
+     - 179.8
+     - 29.3
+     - 246.2, sample 27
+
+The worst samples stand 3.9 sigma (tuning_low), 3.2 sigma (tuning_high) and 7.5 sigma (kvco) from
+their limits, taking the 30 samples as normal. The band search chose codes 3 to 8 (code 3 five
+times, 4 eight times, 5 five times, 6 nine times, 7 twice and 8 once), and f at VREF lay from 783.5
+to 811.9 MHz (mean 798.9, sigma 8.0). Each sample's figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - code
+     - f at VREF (MHz)
+     - lowest f (MHz)
+     - highest f (MHz)
+     - largest Kvco (MHz/V)
+   * - 1
+     - 4
+     - 790.9
+     - 727.8
+     - 850.6
+     - 142.8
+   * - 2
+     - 5
+     - 795.6
+     - 723.9
+     - 881.2
+     - 191.1
+   * - 3
+     - 3
+     - 811.9
+     - 717.1
+     - 885.4
+     - 217.6
+   * - 4
+     - 7
+     - 806.3
+     - 743.1
+     - 867.5
+     - 146.9
+   * - 5
+     - 4
+     - 790.9
+     - 725.9
+     - 847.2
+     - 150.3
+   * - 6
+     - 6
+     - 808.2
+     - 732.8
+     - 896.4
+     - 201.9
+   * - 7
+     - 5
+     - 790.8
+     - 717.7
+     - 878.6
+     - 201.7
+   * - 8
+     - 4
+     - 783.5
+     - 702.6
+     - 859.7
+     - 189.0
+   * - 9
+     - 6
+     - 798.7
+     - 718.8
+     - 893.3
+     - 204.9
+   * - 10
+     - 6
+     - 801.3
+     - 738.3
+     - 877.8
+     - 166.4
+   * - 11
+     - 5
+     - 807.8
+     - 733.3
+     - 874.6
+     - 169.2
+   * - 12
+     - 6
+     - 805.9
+     - 734.1
+     - 861.9
+     - 167.8
+   * - 13
+     - 6
+     - 795.7
+     - 718.7
+     - 873.5
+     - 175.6
+   * - 14
+     - 6
+     - 810.9
+     - 751.5
+     - 884.9
+     - 162.7
+   * - 15
+     - 4
+     - 796.5
+     - 718.4
+     - 857.2
+     - 179.8
+   * - 16
+     - 3
+     - 807.5
+     - 714.2
+     - 877.6
+     - 227.6
+   * - 17
+     - 3
+     - 788.4
+     - 726.0
+     - 852.0
+     - 147.5
+   * - 18
+     - 4
+     - 792.8
+     - 730.1
+     - 851.4
+     - 144.9
+   * - 19
+     - 4
+     - 791.4
+     - 717.2
+     - 861.7
+     - 164.2
+   * - 20
+     - 4
+     - 801.4
+     - 704.5
+     - 878.2
+     - 234.9
+   * - 21
+     - 4
+     - 786.8
+     - 718.7
+     - 842.1
+     - 163.3
+   * - 22
+     - 6
+     - 797.3
+     - 725.5
+     - 888.8
+     - 202.6
+   * - 23
+     - 8
+     - 804.8
+     - 738.0
+     - 878.2
+     - 161.0
+   * - 24
+     - 3
+     - 808.5
+     - 715.2
+     - 877.2
+     - 209.4
+   * - 25
+     - 6
+     - 799.4
+     - 729.1
+     - 860.1
+     - 158.4
+   * - 26
+     - 7
+     - 795.6
+     - 735.8
+     - 864.8
+     - 159.1
+   * - 27
+     - 3
+     - 793.0
+     - 696.8
+     - 854.7
+     - 246.2
+   * - 28
+     - 5
+     - 809.2
+     - 750.3
+     - 871.9
+     - 144.4
+   * - 29
+     - 5
+     - 792.4
+     - 716.4
+     - 884.7
+     - 206.2
+   * - 30
+     - 6
+     - 804.9
+     - 740.9
+     - 873.5
+     - 156.7
+
 Run S4, CI, first circuit
 -------------------------
 

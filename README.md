@@ -52,7 +52,8 @@ The drawn ring core alone passes its own configuration, `signoff/ring_core.toml`
 extraction and its frequency rows), with an area of 2994.9 um² (3055 um² for the plain ring).
 The same doc records the runs kept outside CI: the band and function runs at the supply and
 passive crossings, start-up with VCTRL at both ends of its range, and tuning and Kvco over 30
-mismatch samples.
+mismatch samples at typical, where every sample meets its rows (worst 751.5 MHz lowest, 842.1 MHz
+highest and 246.2 MHz/V).
 
 ![ring core layout](doc/ring_core_layout.png)
 
