@@ -599,12 +599,13 @@ the sense device conducts. With EN low a header opens the core from VDD, switche
 low-threshold devices that would otherwise leak, and every gate is clamped to the rail that turns
 its devices off.
 
-Run ``make bias-dac BUILD=build/bias`` on 2026-12-25 at commit 8611e05, from the schematic: IRING
-and ITAIL of the bias block alone into copies of their loads (nfet_01v8 diodes of W = 4.6 and
-2 um, L = 0.5 um, 30 fF each) for all 16 codes, averaged from 150 to 200 ns after an EN edge at
-10 ns. The run covers the three sign-off corners, both supply crossings and both passive
-crossings (ss, 1.62 V, -40 C with low resistors and ff, 1.98 V, 85 C with high resistors). The
-table is written to ``build/bias/blocks/bias_dac.txt``.
+Run ``make bias-dac BUILD=build/bias`` on 2026-12-25 at commit c6bdfc4, from the schematic: IRING
+and ITAIL of the bias block alone into the inputs that they feed (the ring core's W = 4.6 um
+diode behind its W = 4.2 um switch, and the converter's two W = 8 um diodes under W = 16 um
+cascodes whose gates sit at 0.9 V), 30 fF on each line, for all 16 codes, averaged from 150 to
+200 ns after an EN edge at 10 ns. The run covers the three sign-off corners, both supply crossings
+and both passive crossings (ss, 1.62 V, -40 C with low resistors and ff, 1.98 V, 85 C with high
+resistors). The table is written to ``build/bias/blocks/bias_dac.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -617,56 +618,56 @@ table is written to ``build/bias/blocks/bias_dac.txt``.
      - code 15 over code 0
      - IRING over ITAIL, spread over codes
    * - tt, 1.80 V, 27 C
-     - 30.04
+     - 29.92
      - 1.000
      - 5.79%
      - 8.71%
-     - 3.114
-     - 0.19%
+     - 3.115
+     - 0.20%
    * - ss, 1.62 V, -40 C
-     - 35.71
+     - 35.58
      - 1.189
      - 5.76%
      - 8.68%
-     - 3.087
+     - 3.088
      - 0.18%
    * - ff, 1.98 V, 85 C
-     - 22.96
+     - 22.87
      - 0.764
      - 5.80%
-     - 8.73%
-     - 3.132
-     - 0.16%
+     - 8.74%
+     - 3.133
+     - 0.17%
    * - ss, 1.98 V, -40 C
-     - 36.44
+     - 36.31
      - 1.213
      - 5.80%
      - 8.73%
-     - 3.112
-     - 0.14%
+     - 3.113
+     - 0.15%
    * - ff, 1.62 V, 85 C
-     - 22.55
-     - 0.751
+     - 22.45
+     - 0.750
      - 5.80%
      - 8.74%
-     - 3.125
-     - 0.21%
+     - 3.126
+     - 0.22%
    * - ss, 1.62 V, -40 C, low resistors
-     - 48.04
+     - 47.85
      - 1.599
      - 5.71%
      - 8.71%
-     - 3.035
-     - 0.26%
+     - 3.038
+     - 0.25%
    * - ff, 1.98 V, 85 C, high resistors
-     - 16.12
+     - 16.06
      - 0.537
-     - 5.87%
+     - 5.88%
      - 8.95%
      - 3.153
      - 0.11%
 
-Every step lies within 6% in codes 6 to 10 and 9% elsewhere, and the range is at least 3.035, the
+Every step lies within 6% in codes 6 to 10 and 9% elsewhere, and the range is at least 3.038, the
 smaller of the IRING and ITAIL ranges. The passive crossings are the extremes of the reference,
 because the resistor itself moves by a third between its corners.
 
@@ -682,23 +683,23 @@ after an EN edge at the lowest level.
      - at 1.98 V
      - change
    * - tt, 27 C
-     - 29.80
-     - 30.04
-     - 30.26
+     - 29.69
+     - 29.92
+     - 30.14
      - 1.53%
    * - ss, -40 C
-     - 35.71
-     - 36.16
-     - 36.44
-     - 2.06%
+     - 35.58
+     - 36.03
+     - 36.31
+     - 2.05%
    * - ff, 85 C
-     - 22.55
-     - 22.76
-     - 22.96
-     - 1.84%
+     - 22.45
+     - 22.66
+     - 22.87
+     - 1.85%
 
 At ss, 1.62 V and -40 C, with the output forced from 0.5 to 1.0 V and the other output on its
-diode, IRING and ITAIL stay within 1.12% and 1.66% at code 8 and within 1.06% and 1.57% at code 15.
+input, IRING and ITAIL stay within 1.12% and 1.66% at code 8 and within 1.07% and 1.57% at code 15.
 At code 15 the reference lines carry at most 321 fF (the DAC line with every unit gate, at ss),
 120 fF (ref_n), 58 fF (sense), 47 fF (drive) and 41 fF (cascode gate), from the models' device
 capacitances at the operating point plus the wire estimates, against 400 fF a line.
@@ -729,12 +730,12 @@ code 8.
 
 The noise current density of IRING at code 8, typical, into its ring-core diode is 11.2 pA/rtHz
 at 1 MHz and 11.0 pA/rtHz at 10 MHz (.noise, IRING turned into a voltage by a noiseless CCVS). The
-core's diode units give 60% of the noise power, the buffer units 18% and the DAC reference fingers
+core's diode units give 59% of the noise power, the buffer units 18% and the DAC reference fingers
 8%. The sense resistor gives about 3%, all of it thermal, because res_high_po has no flicker noise
 in the kit's models.
 
-``signoff sim signoff/itaro.toml bias_start --corner NAME`` on 2026-12-25 at commit a36c07c, whose
-bias netlist is the one above, from the schematic:
+``signoff sim signoff/itaro.toml bias_start --corner NAME`` on 2026-12-25 at commit c6bdfc4, whose
+bench loads the lines with the same inputs, from the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -745,12 +746,12 @@ bias netlist is the one above, from the schematic:
      - own supply current (uA)
      - supply current with EN low (nA)
    * - tt, 1.80 V, 27 C
-     - 25.3
+     - 25.5
      - 100
      - 37.9
      - 0.14
    * - ss, 1.62 V, -40 C
-     - 27.7
+     - 28.9
      - 100
      - 43.2
      - 0.11
@@ -761,7 +762,8 @@ bias netlist is the one above, from the schematic:
      - 0.80
 
 With the planted fault of ``tests/faults/bias_startup_gate.patch`` applied to a copy of that
-commit, the same command gave settle_ns of 741 ns at tt, 1400 ns at ss (the core never started,
-and ramp_iref_pct read 0) and 62.5 ns at ff, so bias_start fails at each corner. At ff the core
+commit, the same command gave settle_ns of 742 ns at tt, 1400 ns at ss (the core never started,
+and ramp_iref_pct read 0) and 62.9 ns at ff, so bias_start fails at each corner. At ff the core
 starts on its own from the leakage of the low-threshold follower, which leaves that corner only
-12.5 ns beyond the row.
+12.9 ns beyond the row.
+
