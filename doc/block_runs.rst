@@ -67,7 +67,13 @@ commit 37170ec, extracted layout:
      - 999.2
      - 1.306
 
-At the supply crossings (``make crossings``, same commit) it gives 879.5 MHz at ss, 1.98 V and
+The same configuration runs the plain ring on the same bench currents. ``signoff sim
+signoff/ring_core.toml ring_plain_fc`` on 2026-12-25 at commit 18ecca3, extracted layout, gave
+1240.2 MHz at C = 0.5 and a ratio f(0.95) over f(0.05) of 1.489 at tt, 929.5 MHz and 1.453 at ss,
+1.62 V, -40 C, and 1539.4 MHz and 1.649 at ff, 1.98 V, 85 C. Its rows hold it between 300 and
+2000 MHz with a ratio of at least 1.1.
+
+At the supply crossings (``make crossings``, commit 37170ec) the ring core gives 879.5 MHz at ss, 1.98 V and
 871.8 MHz at ff, 1.62 V at C = 0.5. Both drawn rings measure 90.7 by 33.0 um (the plain ring 92.5
 by 33.0 um), and their ring nodes carry 2.8 to 7.6 fF of wiring each.
 

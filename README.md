@@ -48,8 +48,8 @@ figures are the worst of eight fixed-seed samples at typical, each with its own 
 | phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -72.7 dBc/Hz | -70.5 dBc/Hz, ff 1.98 V 85 C | missed |
 | model, logic bench, logic reset, flow rows | | | | not built |
 
-The drawn ring core alone passes its own configuration, `signoff/ring_core.toml` (DRC, LVS,
-extraction and its frequency rows), with an area of 2994.9 um² (3055 um² for the plain ring).
+The drawn ring core and plain ring pass their own configuration, `signoff/ring_core.toml` (DRC,
+LVS, extraction and the frequency rows of each ring alone), with an area of 2994.9 um² (3055 um² for the plain ring).
 The same doc records the runs kept outside CI: the band and function runs at the supply and
 passive crossings, start-up with VCTRL at both ends of its range, and tuning and Kvco over 30
 mismatch samples at typical, where every sample meets its rows (worst 751.5 MHz lowest, 842.1 MHz
@@ -63,8 +63,8 @@ The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, n
 KLayout (which `signoff` runs on the layout), Python 3 with numpy, pytest and gdstk, the SKY130
 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that CI runs on every
 configuration in `signoff/`: `signoff/itaro.toml` holds every row of the specification, and
-`signoff/ring_core.toml` signs off the drawn ring core (DRC, LVS, extraction and its own
-frequency rows). Only a last line of `SIGNOFF PASS` is signed off;
+`signoff/ring_core.toml` signs off the drawn ring core and plain ring (DRC, LVS, extraction and
+the frequency rows of each ring alone). Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
