@@ -68,7 +68,7 @@ commit 37170ec, extracted layout:
      - 1.306
 
 The same configuration runs the plain ring on the same bench currents. ``signoff sim
-signoff/ring_core.toml ring_plain_fc`` on 2026-12-25 at commit 18ecca3, extracted layout, gave
+signoff/ring_core.toml ring_plain_fc`` on 2026-12-25 at commit fc9ed33, extracted layout, gave
 1240.2 MHz at C = 0.5 and a ratio f(0.95) over f(0.05) of 1.489 at tt, 929.5 MHz and 1.453 at ss,
 1.62 V, -40 C, and 1539.4 MHz and 1.649 at ff, 1.98 V, 85 C. Its rows hold it between 300 and
 2000 MHz with a ratio of at least 1.1.
