@@ -172,8 +172,9 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
      - Threshold-referenced reference: a low-threshold pmos holds its VSG across a res_high_po,
        so IRING is 1.19 times typical at ss, -40 C and 0.76 times at ff, 85 C, with a cascoded
        buffer that moves it by 2.1% at most from 1.62 to 1.98 V. On the extracted core the
-       fixed-code spread of f(VREF) over five corners is 1.36 at code 8 and 1.69 at worst.
-     - band map at five corners, function and tuning at every corner
+       fixed-code spread of f(VREF) over the five supply and temperature corners is 1.35 at
+       code 8 and 1.71 at worst, and 800 MHz lies between codes 2 and 13 at all seven corners.
+     - band map at seven corners, function and tuning at every corner
      - yes
    * - F2
      - ff, 1.98 V, 85 C, code 0: Kvco of 526.8 MHz/V. The converter drives C to 0.97 at 1.4 V,
