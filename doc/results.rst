@@ -8,6 +8,23 @@ schematics with estimated wire loads. The test logic is simulated as kit cells (
 its RTL in Icarus through d_cosim (test mode and start-up). The model does not exist yet. Runs S1
 to S4 were made on the first circuit, with every block a schematic.
 
+Run S7, CI
+----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 7ede57b ("Block runs: the
+plain ring run names its commit"), signoff 1.6c, ring core extracted, other blocks schematic, with
+nothing else running on the machine. Wall time 1801 s, 1603 s of it in the spec check; 35 pytest
+cases passed. Verdicts: itaro SIGNOFF OPEN, every failing item on the pending list; ring_core
+SIGNOFF PASS (drc, lvs, pex, spec and faults), its spec check now running the plain ring too.
+Since run S6 only the bias start-up bench changed, which now loads IRING and ITAIL with the ring
+core's switched diode and the converter's cascoded diodes: bias_start reads 25.5 ns at typical,
+28.9 ns at ss and 30.2 ns at ff (25.3, 27.7 and 30.2 in run S6), and bias_ramp stays at 100%.
+Every other figure, the mismatch samples included, equals run S6's to the last printed digit.
+
+Wall time of each bench run, from the first to the last file that it wrote, in seconds: tuning
+611 to 661 for each of its eleven runs, testmode 662 to 732, technique 262, startup 171 to 201,
+active 113, function 52 to 78, powerdown 21, phase_noise 13, bias_start 9 to 10.
+
 Run S6, CI
 ----------
 
@@ -132,10 +149,7 @@ VREF from 790.9 to 811.9 MHz).
 
 The technique row's spans are 149.7 MHz for the NOR ring and 404.2 MHz for the plain ring; over
 f at VREF they are 0.1875 and 0.3539. The test-mode window's counts at VTLO and VTHI are 58 and 70
-at typical, 61 and 67 at ss and 56 and 72 at ff. Wall time of each bench run as the spec check
-reported it, in seconds: tuning 720 to 927 for each of its eleven runs (three
-corners and eight samples), testmode 759 to 821, technique 346, startup 233 to 251, active 158,
-function 70 to 103, phase_noise 15 to 20, powerdown 19, bias_start 9 to 14.
+at typical, 61 and 67 at ss and 56 and 72 at ff.
 
 Run S5
 ------

@@ -23,7 +23,7 @@ off, and counts its own frequency against a 100 MHz reference for a production t
 
 The ring core and the plain ring are simulated from the extracted netlists of their drawn layout
 (Magic, capacitance only); the bias, converter and output buffer are schematics with estimated
-wire loads. Every figure below comes from run S6, the CI run of 2026-12-25 at commit 175a378,
+wire loads. Every figure below comes from run S7, the CI run of 2026-12-25 at commit 7ede57b,
 which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs. Rows
 not met yet, and parts not built yet, stand in [signoff/pending](signoff/pending). The mismatch
 figures are the worst of eight fixed-seed samples at typical, each with its own band code.
@@ -40,7 +40,7 @@ figures are the worst of eight fixed-seed samples at typical, each with its own 
 | kvco, mismatch | at most 400 MHz/V | | 217.6 MHz/V, sample 3 | met |
 | technique, NOR span over plain span | at most 0.6 | 0.3703 | | met |
 | startup, EN to settled period | at most 100 ns | 46.6 ns | 51.4 ns, ff 1.98 V 85 C | met |
-| bias_start, EN to settled reference | at most 50 ns | 25.3 ns | 30.2 ns, ff 1.98 V 85 C | met |
+| bias_start, EN to settled reference | at most 50 ns | 25.5 ns | 30.2 ns, ff 1.98 V 85 C | met |
 | bias_ramp, reference after a supply ramp | 98 to 102 % | 100 % | 100 % | met |
 | powerdown, supply current with EN low | at most 1 uA | | 0.0600 uA, ff 1.98 V 85 C | met |
 | active, supply current running | at most 1.2 mA | 0.5421 mA | | met |
@@ -107,22 +107,23 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 
 ## Run time
 
-The whole of CI, `.ci/run` on a fresh clone with an empty HOME (run S6, commit 175a378), took
-2189 s of wall time on 8 cores, 2012 s of it in the spec check, while another run used two of
-the cores. That misses the aim of 30 minutes for the whole of CI. The spec check reported these
-wall times for each bench run, with the ring core extracted:
+The whole of CI, `.ci/run` on a fresh clone with an empty HOME (run S7, commit 7ede57b), took
+1801 s of wall time on 8 cores with nothing else running, 1603 s of it in the spec check. That is
+one second over the aim of 30 minutes; run S6, beside another run on two cores, took 2189 s.
+Wall time of each bench run in run S7, from the first to the last file that it wrote, with the
+ring core extracted:
 
 | bench | runs | wall time of one run (s) |
 |---|---|---|
-| tuning | 3 corners and 8 mismatch samples | 720 to 927 |
-| testmode | 3 corners | 759 to 821 |
-| technique | typical | 346 |
-| startup | 3 corners | 233 to 251 |
-| active | typical | 158 |
-| function | 3 corners | 70 to 103 |
-| powerdown | ff 1.98 V 85 C | 19 |
-| phase_noise | 3 corners | 15 to 20 |
-| bias_start | 3 corners | 9 to 14 |
+| tuning | 3 corners and 8 mismatch samples | 611 to 661 |
+| testmode | 3 corners | 662 to 732 |
+| technique | typical | 262 |
+| startup | 3 corners | 171 to 201 |
+| active | typical | 113 |
+| function | 3 corners | 52 to 78 |
+| powerdown | ff 1.98 V 85 C | 21 |
+| phase_noise | 3 corners | 13 |
+| bias_start | 3 corners | 9 to 10 |
 
 ## Layout of the repository
 
