@@ -10,20 +10,20 @@ TARGET_MHZ = 800.0
 CENTRE_STEPS = (7, 8, 9, 10)
 
 
-def measure(corner, build, jobs, extracted):
+def measure(corner, build, jobs, schematic):
     folder = Path(build).resolve() / "blocks" / f"band_map_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["ITARO_CORNER"] = corner
     os.environ["SIGNOFF_DIR"] = str(folder)
     from itaro import spice, vco
 
-    if extracted:
-        os.environ["SIGNOFF_NETLIST"] = str(spice.drawn_netlist(folder, extracted))
+    if not schematic:
+        os.environ["SIGNOFF_NETLIST"] = str(spice.drawn_netlist(folder))
 
     with ThreadPoolExecutor(jobs) as pool:
         freqs = list(pool.map(lambda code: vco.frequency_at(code, 0.9, f"code{code:02d}", 60)[0], range(16)))
     given = os.environ.get("SIGNOFF_NETLIST")
-    view = ("ring core extracted, other blocks schematic" if extracted else
+    view = ("ring core extracted, other blocks schematic" if not schematic else
             f"netlists of {given}" if given else "schematic")
     lines = [f"band map at {corner}, VCTRL = VREF, {view}", "code  f MHz  step %"]
     for code, freq in enumerate(freqs):
@@ -100,14 +100,14 @@ def main():
     parser.add_argument("--spread", action="store_true")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--extracted", default="build/extracted/itaro_ring_core.spice",
-                        help="the ring core's extracted netlist, or an empty string for its schematic")
+    parser.add_argument("--schematic", action="store_true",
+                        help="the ring core's schematic in place of its extracted layout")
     args = parser.parse_args()
     if args.spread:
         from itaro.spice import CORNERS
         spread(list(CORNERS), args.build)
     elif args.corner:
-        measure(args.corner, args.build, args.jobs, args.extracted)
+        measure(args.corner, args.build, args.jobs, args.schematic)
     else:
         parser.error("give --corner NAME or --spread")
 

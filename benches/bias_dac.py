@@ -63,16 +63,16 @@ def instance(code, copy, ring, tail):
     return bits(code, copy) + f"x{copy} vdd 0 en {pins} {ring} {tail} itaro_bias\n"
 
 
-def diode_load(node, copy, name, model):
-    """The input that the line feeds: the ring core's diode behind its switch, or the
-    converter's two diodes under their cascodes."""
+def input_load(node, copy, name):
+    """The input that the line feeds: the ring core's diode behind its switch (ring), or the
+    converter's two diodes under their cascodes (tail)."""
     load = f"{name}_load_{copy}"
     lines = f"c{name}_{copy} {node} 0 30f\nv{name}_{copy} {node} {load} 0\n"
-    if model == RING_LOAD:
+    if name == "ring":
         return (lines + f"x{name}_switch_{copy} {load} high {name}_gate_{copy} 0 {RING_SWITCH}\n"
-                + f"x{name}_load_{copy} {load} {name}_gate_{copy} 0 0 {model}\n")
+                + f"x{name}_load_{copy} {load} {name}_gate_{copy} 0 0 {RING_LOAD}\n")
     return lines + "".join(f"x{name}_cascode_{half}_{copy} {load} vref_in {name}_diode_{copy} 0 {TAIL_CASCODE}\n"
-                           f"x{name}_load_{half}_{copy} {name}_diode_{copy} {load} 0 0 {model}\n"
+                           f"x{name}_load_{half}_{copy} {name}_diode_{copy} {load} 0 0 {TAIL_LOAD}\n"
                            for half in "ab")
 
 
@@ -111,8 +111,8 @@ class Bench:
         body = ""
         for code in range(16):
             body += instance(code, f"c{code}", f"iring_c{code}", f"itail_c{code}")
-            body += diode_load(f"iring_c{code}", f"c{code}", "ring", RING_LOAD)
-            body += diode_load(f"itail_c{code}", f"c{code}", "tail", TAIL_LOAD)
+            body += input_load(f"iring_c{code}", f"c{code}", "ring")
+            body += input_load(f"itail_c{code}", f"c{code}", "tail")
         control = "save " + " ".join(f"i(vring_c{code}) i(vtail_c{code})" for code in range(16)) + "\n"
         control += "tran 0.1n 200n 0 0.5n\n"
         for code in range(16):
@@ -139,7 +139,7 @@ class Bench:
         points.append((len(SUPPLY_LEVELS) * hold, SUPPLY_LEVELS[-1]))
         staircase = "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in points) + ")"
         body = instance(8, "s", "iring_s", "itail_s").replace("rband3_s high", "rband3_s vdd")
-        body += diode_load("iring_s", "s", "ring", RING_LOAD) + diode_load("itail_s", "s", "tail", TAIL_LOAD)
+        body += input_load("iring_s", "s", "ring") + input_load("itail_s", "s", "tail")
         control = f"save i(vring_s)\ntran 0.1n {len(SUPPLY_LEVELS) * hold:.4g} 0 0.5n\n"
         names = []
         for k in range(len(SUPPLY_LEVELS)):
@@ -176,7 +176,7 @@ class Bench:
                 nodes = (forced, other_node) if output == "ring" else (other_node, forced)
                 body += instance(code, copy, *nodes)
                 body += f"vforce_{copy} {forced} 0 {staircase}\n"
-                body += diode_load(other_node, copy, other, RING_LOAD if other == "ring" else TAIL_LOAD)
+                body += input_load(other_node, copy, other)
         control = "save " + " ".join(f"i(vforce_{copy})" for _, _, copy in copies) + "\n"
         control += f"tran 0.1n {start + len(COMPLIANCE_LEVELS) * hold:.4g} 0 0.5n\n"
         for _, _, copy in copies:
@@ -203,7 +203,7 @@ class Bench:
         small-signal analysis."""
         body = ("rband3 high band3 1k\nrband2 0 band2 1k\nrband1 0 band1 1k\nrband0 0 band0 1k\n"
                 "xdut vdd 0 en band3 band2 band1 band0 iring itail itaro_bias\n"
-                + diode_load("iring", "op", "ring", RING_LOAD) + diode_load("itail", "op", "tail", TAIL_LOAD)
+                + input_load("iring", "op", "ring") + input_load("itail", "op", "tail")
                 + extra)
         control = ("op\nlet iring_op = i(vring_op)\nlet ref_line = v(xdut.ref_n)\nlet start_node = v(xdut.start)\n"
                    "echo row state $&iring_op $&ref_line $&start_node\n" + analysis)
@@ -229,7 +229,7 @@ class Bench:
         probes = [f"{probe}[{quantity}]" for probe in probes for quantity in ("cgg", "capbd", "capbs")]
         body = ("rband3 high band3 1k\nrband2 high band2 1k\nrband1 high band1 1k\nrband0 high band0 1k\n"
                 "xdut vdd 0 en band3 band2 band1 band0 iring itail itaro_bias\n"
-                + diode_load("iring", "op", "ring", RING_LOAD) + diode_load("itail", "op", "tail", TAIL_LOAD))
+                + input_load("iring", "op", "ring") + input_load("itail", "op", "tail"))
         control = ("op\nlet ref_line = v(xdut.ref_n)\nlet start_node = v(xdut.start)\n"
                    "echo row state $&ref_line $&start_node\n"
                    + "".join(f"let c{k} = {probe}\necho row c{k} $&c{k}\n" for k, probe in enumerate(probes)))

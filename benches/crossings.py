@@ -22,9 +22,9 @@ def bias_start(corner, folder):
     return spice.values(log, ["settle_ns", "ramp_iref_pct", "iring_ua", "itail_ua"])
 
 
-def function(corner, folder, extracted):
+def function(corner, folder):
     """Band search and CKDIV4 at VREF, the ring core taken from its extracted netlist."""
-    netlist = spice.drawn_netlist(folder, extracted)
+    netlist = spice.drawn_netlist(folder)
     env = dict(os.environ, ITARO_CORNER=corner, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist),
                PYTHONPATH=str(spice.ROOT))
     env.pop("SIGNOFF_HEADER", None)
@@ -38,15 +38,13 @@ def function(corner, folder, extracted):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default="build")
-    parser.add_argument("--extracted", default="build/extracted/itaro_ring_core.spice")
     args = parser.parse_args()
-    extracted = Path(args.extracted)
     lines = ["passive crossings, ring core extracted, other blocks schematic"]
     for corner in CROSSINGS:
         folder = Path(args.build).resolve() / "crossings" / corner
         folder.mkdir(parents=True, exist_ok=True)
         bias = bias_start(corner, folder)
-        found = function(corner, folder, extracted)
+        found = function(corner, folder)
         lines.append(f"{corner}: bias settle {bias['settle_ns']:.1f} ns, ramp {bias['ramp_iref_pct']:.1f} %, "
                      f"IRING {bias['iring_ua']:.2f} uA, ITAIL {bias['itail_ua']:.2f} uA; "
                      f"code {found['band_code']:.0f}, f {found['f_vco_mhz']:.1f} MHz, "

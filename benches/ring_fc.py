@@ -11,14 +11,11 @@ from itaro import measure, spice
 RATIOS = [round(0.05 * step, 2) for step in range(1, 20)]
 
 
-EXTRACTED = spice.ROOT / "build" / "extracted"
-
-
 def deck(cell, ratio, name, folder):
     header = spice.header("tt_027C_1v80", folder / "tt_header.spice")
     return f"""ring f(c) {cell} at c = {ratio}
 .include {header}
-.include {EXTRACTED / (cell + '.spice')}
+.include {spice.EXTRACTED / (cell + '.spice')}
 vdd vdd 0 1.8
 ven en_src 0 pwl(0 0 1n 0 1.1n 1.8)
 ren en_src en 1k
@@ -51,7 +48,7 @@ def main():
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    missing = [cell for cell in ("itaro_ring_core", "itaro_ring_plain") if not (EXTRACTED / f"{cell}.spice").exists()]
+    missing = [cell for cell in ("itaro_ring_core", "itaro_ring_plain") if not (spice.EXTRACTED / f"{cell}.spice").exists()]
     if missing:
         raise spice.SimulationError(f"no extracted netlist of {', '.join(missing)}: run signoff extract first")
     folder = Path(args.build).resolve() / "blocks" / "ring_fc"

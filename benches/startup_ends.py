@@ -15,9 +15,7 @@ CASES = [(0.4, 1), (1.4, 2)]
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", default="build")
-    parser.add_argument("--extracted", default="build/extracted/itaro_ring_core.spice")
     args = parser.parse_args()
-    extracted = Path(args.extracted)
     lines = ["start-up at typical under mismatch, ring core extracted, other blocks schematic"]
     for vctrl, seed in CASES:
         folder = Path(args.build).resolve() / "startup_ends" / f"vctrl_{vctrl:.1f}_seed{seed}"
@@ -28,7 +26,7 @@ def main():
         if switched != 1 or seeded != 1:
             raise spice.SimulationError("the model header has no single mismatch switch and seed")
         (folder / "header.spice").write_text(header)
-        netlist = spice.drawn_netlist(folder, extracted)
+        netlist = spice.drawn_netlist(folder)
         env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                    SIGNOFF_NETLIST=str(netlist), ITARO_CORNER="tt_027C_1v80", PYTHONPATH=str(spice.ROOT))
         result = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "startup.py"), "--vctrl", str(vctrl)],

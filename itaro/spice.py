@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -97,10 +98,10 @@ def includes(top=True, logic="cosim", cells=True):
     return "\n".join(lines)
 
 
-def drawn_netlist(folder, extracted=None):
+def drawn_netlist(folder):
     """One netlist of the analog blocks with the ring core taken from its extracted layout, for
     runs made outside signoff; returns its path."""
-    extracted = Path(extracted or ROOT / "build" / "extracted" / "itaro_ring_core.spice").resolve()
+    extracted = EXTRACTED / "itaro_ring_core.spice"
     if not extracted.exists():
         raise SimulationError(f"{extracted} is missing: run signoff extract first")
     parts = [ROOT / "ip" / f"{block}.spice" for block in ("itaro_bias", "itaro_converter", "itaro_outbuf")]
