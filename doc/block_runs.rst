@@ -69,7 +69,7 @@ commit 37170ec, extracted layout:
 
 The same deck runs the plain ring beside the ring core, each on its own bench currents and
 buffer tap. ``signoff sim signoff/ring_core.toml ring_core_fc`` on 2026-12-25, extracted layout,
-with the deck of the commit that merged the two rings into it, gave the plain ring 1240.0 MHz at
+at commit 5be7bcd, gave the plain ring 1240.0 MHz at
 C = 0.5 and a ratio f(0.95) over f(0.05) of 1.489 at tt, 929.5 MHz and 1.453 at ss, 1.62 V,
 -40 C, and 1538.8 MHz and 1.649 at ff, 1.98 V, 85 C; the ring core's own figures in the same runs
 moved by 0.4 MHz at most from the table above. The plain ring's rows hold it between 300 and
