@@ -8,6 +8,20 @@ schematics with estimated wire loads. The test logic is simulated as kit cells (
 its RTL in Icarus through d_cosim (test mode and start-up). The model does not exist yet. Runs S1
 to S4 were made on the first circuit, with every block a schematic.
 
+Run S8, CI
+----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-25, at commit 0c9177f ("Block runs: the
+merged ring deck's run names its commit"), after the review mends: the ring core configuration's
+one deck now runs both drawn rings, and the block-run scripts share one path to the extracted
+netlist. No circuit changed. Wall time 2270 s, 2000 s of it in the itaro spec check and 152 s in
+the ring core's (66 s in run S7, when the two rings ran as two decks at once); 35 pytest cases
+passed. Verdicts: itaro SIGNOFF OPEN, every failing item on the pending list; ring_core SIGNOFF
+PASS. Every figure of the itaro spec check equals run S7's. No other job of this project ran
+beside it, yet single bench runs took longer than in run S7 (testmode at typical 963 s against
+707 s, tuning at typical 693 s against 632 s), so the wall time of a whole run varies by several
+minutes on this machine.
+
 Run S7, CI
 ----------
 

@@ -23,7 +23,7 @@ off, and counts its own frequency against a 100 MHz reference for a production t
 
 The ring core and the plain ring are simulated from the extracted netlists of their drawn layout
 (Magic, capacitance only); the bias, converter and output buffer are schematics with estimated
-wire loads. Every figure below comes from run S7, the CI run of 2026-12-25 at commit 7ede57b,
+wire loads. Every figure below comes from run S8, the CI run of 2026-12-25 at commit 0c9177f (run S7 gave the same),
 which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs. Rows
 not met yet, and parts not built yet, stand in [signoff/pending](signoff/pending). The mismatch
 figures are the worst of eight fixed-seed samples at typical, each with its own band code.
@@ -107,11 +107,12 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 
 ## Run time
 
-The whole of CI, `.ci/run` on a fresh clone with an empty HOME (run S7, commit 7ede57b), took
-1801 s of wall time on 8 cores with nothing else running, 1603 s of it in the spec check. That is
-one second over the aim of 30 minutes; run S6, beside another run on two cores, took 2189 s.
-Wall time of each bench run in run S7, from the first to the last file that it wrote, with the
-ring core extracted:
+The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 1801 s of wall time on 8
+cores in run S7 (commit 7ede57b, 1603 s of it in the spec check) and 2270 s in run S8 (commit
+0c9177f, the same benches), both with no other job of the project running. Both miss the aim of
+30 minutes; the same bench runs vary by up to a third between runs on this machine. Wall time of
+each bench run in run S7, from the first to the last file that it wrote, with the ring core
+extracted:
 
 | bench | runs | wall time of one run (s) |
 |---|---|---|
