@@ -5,8 +5,8 @@ module model_counts;
     localparam real REF_PERIOD = 10.0;
     localparam int  WINDOWS = 2;
 
-    logic        en = 1'b0;
-    logic        test_en = 1'b0;
+    logic        en;
+    logic        test_en;
     logic        win_long = 1'b1;
     logic        ref_clk = 1'b0;
     logic [3:0]  band;
@@ -37,6 +37,10 @@ module model_counts;
         if (!$value$plusargs("band=%d", code))
             $fatal(1, "model_counts needs +band");
         band = code[3:0];
+
+        // the asynchronous resets act on a falling edge, so EN and TEST_EN start unknown
+        #1 en = 1'b0;
+        test_en = 1'b0;
         #10 en = 1'b1;
         #200 test_en = 1'b1;
         while (windows < WINDOWS) begin

@@ -54,18 +54,30 @@ def count_sequence(work, parameters, code):
     return record
 
 
-def corner_records(corner, root):
+def read_curves(work):
+    rows = [line.split() for line in (work / "tuning_curves.txt").read_text().splitlines()[2:]]
+    if len(rows) != len(LEVELS) or any(len(row) != 17 for row in rows):
+        raise RuntimeError(f"{work / 'tuning_curves.txt'} is not a whole table")
+    return {code: [float(row[code + 1]) for row in rows] for code in range(16)}
+
+
+def corner_records(corner, root, reuse):
     work = root / corner
-    figures, parameters = model_bench(corner, work)
+    parameters = work / "itaro_vco_model.params"
+    if reuse:
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", (work / "model_bench.log").read_text(), re.M))
+        curves = read_curves(work)
+    else:
+        figures, parameters = model_bench(corner, work)
+        curves = {}
+        for code in range(16):
+            curves[code] = bench.run_model(parameters, code, LEVELS, f"curve_code{code:02d}", work)
+        lines = ["# model tuning curves, MHz at VCTRL in 10 mV steps; one column for each band code",
+                 "vctrl " + " ".join(f"code{code}" for code in range(16))]
+        for index, level in enumerate(LEVELS):
+            lines.append(f"{level:.2f} " + " ".join(f"{curves[code][index]:.2f}" for code in range(16)))
+        (work / "tuning_curves.txt").write_text("\n".join(lines) + "\n")
     best = int(figures["band_code"])
-    curves = {}
-    for code in range(16):
-        curves[code] = bench.run_model(parameters, code, LEVELS, f"curve_code{code:02d}", work)
-    lines = ["# model tuning curves, MHz at VCTRL in 10 mV steps; one column for each band code",
-             "vctrl " + " ".join(f"code{code}" for code in range(16))]
-    for index, level in enumerate(LEVELS):
-        lines.append(f"{level:.2f} " + " ".join(f"{curves[code][index]:.2f}" for code in range(16)))
-    (work / "tuning_curves.txt").write_text("\n".join(lines) + "\n")
 
     record = count_sequence(work, parameters, best)
     result = tester.evaluate(tester.read_record(record))
@@ -88,10 +100,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "records"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the block tables and curves of an earlier run, and repeat the count sequence")
     args = parser.parse_args()
     root = Path(args.out).resolve()
     with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
-        summaries = list(pool.map(lambda corner: corner_records(corner, root), args.corners))
+        summaries = list(pool.map(lambda corner: corner_records(corner, root, args.reuse), args.corners))
     for summary in summaries:
         print(" ".join(f"{key}={value:.3f}" if isinstance(value, float) else f"{key}={value}"
                        for key, value in summary.items()))

@@ -22,6 +22,8 @@ module itaro_vco_model #(
 
     localparam int CONVERTER_POINTS = 512;
     localparam int POINTS = 64;
+    // below this the ring counts as stopped, so that a table falling to zero ends in a stop
+    localparam real F_STOPPED_MHZ = 1.0;
 
     // converter: C against VIN - VREF
     real converter_vdiff [CONVERTER_POINTS];
@@ -150,14 +152,14 @@ module itaro_vco_model #(
         last_update = $realtime;
         forever begin
             follow_input();
-            if (f_mhz <= 0.0)
+            if (f_mhz < F_STOPPED_MHZ)
                 #1.0;
             else begin
                 ckout = 1'b1;
                 #(500.0 / f_mhz);
                 ckout = 1'b0;
                 follow_input();
-                if (f_mhz > 0.0)
+                if (f_mhz >= F_STOPPED_MHZ)
                     #(500.0 / f_mhz);
             end
         end
@@ -166,18 +168,24 @@ module itaro_vco_model #(
     always @(negedge en)
         disable ring;
 
-    // output buffer dividers, cleared while EN is low
-    always_ff @(posedge ckout or negedge en)
-        if (!en)
-            ckdiv2 <= 1'b0;
-        else
-            ckdiv2 <= ~ckdiv2;
+    // output buffer dividers, cleared while EN is low and at power-up, as the TSPC stages' clears
+    logic divide2 = 1'b0;
+    logic divide4 = 1'b0;
 
-    always_ff @(posedge ckdiv2 or negedge en)
+    always @(posedge ckout or negedge en)
         if (!en)
-            ckdiv4 <= 1'b0;
+            divide2 <= 1'b0;
         else
-            ckdiv4 <= ~ckdiv4;
+            divide2 <= ~divide2;
+
+    always @(posedge divide2 or negedge en)
+        if (!en)
+            divide4 <= 1'b0;
+        else
+            divide4 <= ~divide4;
+
+    assign ckdiv2 = divide2;
+    assign ckdiv4 = divide4;
 
     assign ckcnt = ckdiv4 & test_en;
 

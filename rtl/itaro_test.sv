@@ -17,25 +17,37 @@ module itaro_test (
     localparam logic [9:0] LONG_WINDOW_LAST = 10'd1023;
     localparam logic [9:0] VALID_LAST = 10'd7;
 
-    logic       run;
-    logic       reset_meta;
-    logic       released;
-    logic       long_window;
-    logic [9:0] timer;
-    logic       window;
-    logic       result;
-    logic       done;
-    logic       gate_meta;
-    logic       gate;
-    logic       nibble_full;
-    logic       busy_meta;
-    logic       busy;
-    logic [9:0] window_last;
+    logic        run;
+    (* keep *)
+    logic        ref_clk_run;
+    logic        reset_meta;
+    logic        released;
+    logic        long_window;
+    logic [9:0]  timer;
+    logic [9:0]  window_last;
+    logic        window;
+    logic        result;
+    logic        second_phase;
+    logic        done;
+    logic        armed;
+    logic        busy_meta;
+    logic        busy;
+    logic        gate_meta;
+    logic        gate;
+    logic [11:0] counter;
+    logic        low_carry;
+    logic        middle_carry;
+    logic        counting;
 
     assign run = en & test_en;
 
+    // reference clock gate
+    // REF_CLK keeps running while the macro is off, so it is stopped by this plain AND at the
+    // input and nothing else sees the pin. A latch-based gate would toggle its own clock inverters.
+    assign ref_clk_run = ref_clk & en & test_en;
+
     // reset synchroniser
-    always_ff @(posedge ref_clk or negedge run)
+    always_ff @(posedge ref_clk_run or negedge run)
         if (!run) begin
             reset_meta <= 1'b0;
             released <= 1'b0;
@@ -44,58 +56,66 @@ module itaro_test (
             released <= reset_meta;
         end
 
-    // window length, sampled up to the release edge and held after it
-    // run releases this flip-flop unsynchronised, which is harmless as it reloads every cycle until release.
-    always_ff @(posedge ref_clk or negedge run)
-        if (!run)
-            long_window <= 1'b0;
-        else if (!released)
-            long_window <= win_long;
-
+    // sequencer
+    // WIN_LONG is sampled one edge after release rather than at it, so that a short first pulse
+    // of the gated clock reaches only the reset synchroniser and flops still held in reset.
     assign window_last = long_window ? LONG_WINDOW_LAST : SHORT_WINDOW_LAST;
 
-    // sequencer
-    always_ff @(posedge ref_clk or negedge released)
+    always_ff @(posedge ref_clk_run or negedge released)
         if (!released) begin
+            long_window <= 1'b0;
             timer <= '0;
             window <= 1'b0;
             result <= 1'b0;
-            phase <= 1'b0;
+            second_phase <= 1'b0;
             done <= 1'b0;
-        end else if (!done) begin
-            if (window) begin
-                if (timer == window_last) begin
+            armed <= 1'b0;
+        end else if (window) begin
+            if (timer == window_last) begin
+                timer <= '0;
+                window <= 1'b0;
+                result <= 1'b1;
+            end else
+                timer <= timer + 10'd1;
+        end else if (result) begin
+            if (!busy) begin
+                if (timer == VALID_LAST) begin
                     timer <= '0;
-                    window <= 1'b0;
-                    result <= 1'b1;
-                end else
-                    timer <= timer + 10'd1;
-            end else if (result) begin
-                if (!busy) begin
-                    if (timer == VALID_LAST) begin
-                        timer <= '0;
-                        result <= 1'b0;
-                        if (phase)
-                            done <= 1'b1;
-                        else
-                            phase <= 1'b1;
-                    end else
-                        timer <= timer + 10'd1;
-                end
-            end else begin
-                if (timer == SETTLE_LAST) begin
-                    timer <= '0;
-                    window <= 1'b1;
+                    result <= 1'b0;
+                    if (second_phase)
+                        done <= 1'b1;
+                    else
+                        second_phase <= 1'b1;
                 end else
                     timer <= timer + 10'd1;
             end
+        end else if (!done) begin
+            if (!second_phase && timer == '0)
+                long_window <= win_long;
+            armed <= timer[3];
+            if (timer == SETTLE_LAST) begin
+                timer <= '0;
+                window <= 1'b1;
+            end else
+                timer <= timer + 10'd1;
         end
 
-    // window enable into the counter domain
-    // run releases the CKCNT domain unsynchronised, which is harmless because every D input
-    // there equals its reset value until the window opens, 18 REF_CLK cycles later.
-    always_ff @(posedge ckcnt or negedge run)
-        if (!run) begin
+    // stopped counter back into the reference domain
+    always_ff @(posedge ref_clk_run or negedge released)
+        if (!released) begin
+            busy_meta <= 1'b0;
+            busy <= 1'b0;
+        end else begin
+            busy_meta <= counting;
+            busy <= busy_meta;
+        end
+
+    // window into the counter domain
+    // armed clears this domain from the cycle after VALID falls until mid-settling, so a dead
+    // CKCNT reads zero rather than the previous count. Its release needs no synchroniser because
+    // every D input here equals its reset value while the window is closed.
+    always_ff @(posedge ckcnt or negedge armed)
+        if (!armed) begin
             gate_meta <= 1'b0;
             gate <= 1'b0;
         end else begin
@@ -104,36 +124,36 @@ module itaro_test (
         end
 
     // counter
-    // the clear reads gate_meta, which has the same whole CKCNT period to settle as on its way into gate.
-    // the carry into the upper byte is registered a cycle early to keep the 250 MHz path short.
-    always_ff @(posedge ckcnt or negedge run)
-        if (!run) begin
-            count <= '0;
-            nibble_full <= 1'b0;
-        end else if (gate) begin
-            count[3:0] <= count[3:0] + 4'd1;
-            if (nibble_full)
-                count[11:4] <= count[11:4] + 8'd1;
-            nibble_full <= count[3:0] == 4'd14;
-        end else if (gate_meta) begin
-            count <= '0;
-            nibble_full <= 1'b0;
-        end
-
-    // stopped gate back into the reference domain
-    always_ff @(posedge ref_clk or negedge released)
-        if (!released) begin
-            busy_meta <= 1'b0;
-            busy <= 1'b0;
+    // the enable is a third stage after the synchroniser and also stops the count at 4095. It
+    // and the carries between nibbles come from flops, so the 400 MHz path holds only a nibble
+    // increment.
+    always_ff @(posedge ckcnt or negedge armed)
+        if (!armed) begin
+            counting <= 1'b0;
+            counter <= '0;
+            low_carry <= 1'b0;
+            middle_carry <= 1'b0;
         end else begin
-            busy_meta <= gate;
-            busy <= busy_meta;
+            counting <= gate && counter != 12'd4095 && !(counting && counter == 12'd4094);
+            if (counting) begin
+                counter[3:0] <= counter[3:0] + 4'd1;
+                if (low_carry)
+                    counter[7:4] <= counter[7:4] + 4'd1;
+                if (middle_carry)
+                    counter[11:8] <= counter[11:8] + 4'd1;
+                low_carry <= counter[3:0] == 4'd14;
+                middle_carry <= counter[7:0] == 8'd254;
+            end
         end
 
     // outputs
-    // only one flip-flop under each output changes at a time, which keeps these decodes free of glitches.
-    assign valid = result & ~busy;
-    assign tsel[0] = released & ~phase & ~done;
-    assign tsel[1] = released & phase & ~done;
+    // every output is forced low while EN or TEST_EN is low, so that it is known at once in
+    // simulation even before a first falling edge has reset the flops. While both are high, no
+    // two inputs of a gate move in opposite directions at one edge, so the outputs do not glitch.
+    assign count = {12{run}} & counter;
+    assign valid = run & result & ~busy;
+    assign phase = run & second_phase;
+    assign tsel[0] = run & released & ~second_phase & ~done;
+    assign tsel[1] = run & released & second_phase & ~done;
 
 endmodule
