@@ -1,7 +1,7 @@
-itaro power-down supply current with the logic as kit cells
+itaro power-down supply current with the routed logic as kit cells
 
 .include ip/itaro_vco.spice
-.include build/logic/itaro_test_cells.spice
+.include build/flow/itaro_test_routed.spice
 
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
@@ -11,7 +11,8 @@ ven en_src 0 0
 xen_buf en_src 0 0 vb vb en sky130_fd_sc_hd__buf_1
 vtest_en test_en_src 0 0
 xtest_en_buf test_en_src 0 0 vb vb test_en sky130_fd_sc_hd__buf_1
-vref_clk ref_clk_src 0 0
+* REF_CLK keeps running at 100 MHz while the macro is off
+vref_clk ref_clk_src 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
 xref_clk_buf ref_clk_src 0 0 vb vb ref_clk sky130_fd_sc_hd__buf_1
 vwin_long win_long_src 0 0
 xwin_long_buf win_long_src 0 0 vb vb win_long sky130_fd_sc_hd__buf_1
@@ -48,10 +49,10 @@ cload_ckdiv4 ckdiv4 0 10f
 .control
 set num_threads=1
 save i(vdd)
-* the last 100 ns of a 400 ns transient, after every node has come to rest
-tran 1n 400n 300n
-linearize i(vdd)
-let idd_ua = -mean(i(vdd)) * 1e6
+* ten REF_CLK periods at the end of a 400 ns transient, after every node has come to rest
+tran 0.5n 400n 290n
+meas tran idd_avg avg i(vdd) from=300n to=400n
+let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -5,7 +5,9 @@ The plan was reviewed before any design work, and found faults are kept here wit
 run that covers each. Findings R1 to R9 and M1 to M6 come from that review. Findings C1 and C2
 came later from a second reading of the plan, and D1 to D3 from the first simulations of the
 blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
-single blocks at one corner (schematic figures). A covering run marked "not built" does not exist yet and stands in the pending list.
+single blocks at one corner (schematic figures). L1 to L7 come from a reading of the test logic's
+RTL and its views and from a trial run of the stock flow. A covering run marked "not built" does
+not exist yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +51,8 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
    * - R5
      - Power-down at ff, 1.98 V, 85 C with REF_CLK running draws about 3 uA in the test logic.
      - serious
-     - REF_CLK is a test pin held low outside test mode, and the bench holds it low.
-     - powerdown
+     - REF_CLK is stopped at the test logic's input while EN or TEST_EN is low (see L7).
+     - powerdown, with REF_CLK at 100 MHz
      - yes
    * - R6
      - ss, 1.62 V, -40 C, VCTRL at 1.4 V: pfet diodes leave the converter's input device in triode
@@ -114,9 +116,11 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
      - EN falling in a window freezes the enable; WIN_LONG dropping late waits for a wrap of
        2080 cycles.
      - minor
-     - Reset while EN or TEST_EN is low, WIN_LONG latched at release.
-     - logic bench, reset test
-     - not built
+     - Reset while EN or TEST_EN is low. WIN_LONG is sampled on the first REF_CLK edge after
+       release (see L7) and held for the whole sequence.
+     - logic_bench (EN and TEST_EN falling in a window and in VALID, WIN_LONG moving while
+       counting), logic_reset
+     - yes
    * - M6
      - ss, 1.62 V, -40 C: a standard-threshold VCTRL switch is nearly off at 0.9 V.
      - minor
@@ -243,4 +247,57 @@ single blocks at one corner (schematic figures). A covering run marked "not buil
      - The estimate adds the bias chain's noise, through the ring's measured sensitivity to its
        current, and says that the converter, VCTRL source and supply are left out.
      - phase_noise
+     - yes
+   * - L1
+     - WIN_LONG high, CKCNT at 411 and 438 MHz: the 12-bit counter wraps and reads 114 and 388
+       with VALID high, a plausible count.
+     - serious
+     - The count stops at 4095 and holds there, which the tester rejects.
+     - logic_bench (411 and 438 MHz, 851 and 612 MHz, long windows), pytest case of a saturated
+       count
+     - yes
+   * - L2
+     - Slow corner, CKCNT at 2.35 ns: setup missed by 0.78 ns on the path from the synchronised
+       window through the enable and clear of all 13 counter flops.
+     - serious
+     - The enable is a third flop after the synchroniser, the counter has no synchronous clear,
+       and carries between its nibbles are registered, so the CKCNT path holds one nibble
+       increment.
+     - setup_slow, setup_fast
+     - yes
+   * - L3
+     - CKCNT stopped after TSEL moves to VTHI: VALID rises with PHASE high and the VTLO count.
+     - serious
+     - A REF_CLK-domain register clears the counter domain asynchronously from the cycle after
+       VALID falls until the middle of the next settling, so a dead CKCNT reads zero.
+     - logic_bench (dead CKCNT in both phases, after and before a running one)
+     - yes
+   * - L4
+     - The first synchroniser flop drove the counter's clear, so a late resolution could clear
+       some bits and not others.
+     - serious
+     - The counter's clear is the asynchronous one of L3, released seven REF_CLK cycles before
+       the window opens while every D input equals its reset value; the first synchroniser flop
+       drives only the second.
+     - logic_bench
+     - yes
+   * - L5
+     - The logic's bench accepted one count either way (49 against 48 at 150 MHz passed) and never
+       ran a wrap, a dead CKCNT, a stopped REF_CLK, CKCNT at or below 100 MHz or a drifting phase.
+     - serious
+     - The bench runs around the model and counts the CKCNT edges between the documented window
+       edges itself, exactly, at 25 to 851 MHz in both window lengths, with REF_CLK 0.02% off
+       10 ns, and covers each of those cases.
+     - logic_bench, planted terminal-count fault
+     - yes
+   * - L6
+     - @L6@
+   * - L7
+     - ff, 1.98 V, 85 C, EN low with REF_CLK running at 100 MHz: 26.4 uA in the test logic (schematic,
+       logic as kit cells), against 1 uA.
+     - serious
+     - REF_CLK passes one AND gate with EN and TEST_EN before any other load. The first, possibly
+       short, gated pulse after TEST_EN rises reaches only the reset synchroniser and flops still
+       held in reset, because WIN_LONG is sampled one edge after release.
+     - powerdown with REF_CLK at 100 MHz, logic_bench (a 0.3 ns first pulse)
      - yes

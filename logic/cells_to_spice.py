@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Write the synthesised test logic as an ngspice subcircuit of kit cells.
+"""Write the test logic, synthesised or routed, as an ngspice subcircuit of kit cells.
 
 Yosys's own write_spice orders pins as the Liberty does and drops the power
 pins, so every cell is connected here by pin name from the kit's .subckt lines.
+Fill and tap cells, whose kit subcircuits hold no device, are left out.
 """
 
 import argparse
@@ -19,8 +20,9 @@ RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"1": "vdd", "0": "vss"}
 
 
-def read_kit_pins(path):
+def read_kit(path):
     pins = {}
+    devices = {}
     logical = []
     with open(path) as kit:
         for line in kit:
@@ -29,11 +31,22 @@ def read_kit_pins(path):
                 logical[-1] += " " + line[1:]
             else:
                 logical.append(line)
+    subckt = None
     for line in logical:
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
-    return pins
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            subckt = fields[1]
+            pins[subckt] = [field for field in fields[2:] if "=" not in field]
+            devices[subckt] = 0
+        elif keyword == ".ends":
+            subckt = None
+        elif subckt is not None:
+            devices[subckt] += 1
+    empty = {name for name, count in devices.items() if count == 0}
+    return pins, empty
 
 
 def port_name(name, width, index):
@@ -68,7 +81,7 @@ def name_nets(module):
     return names, taken
 
 
-def convert(netlist, kit_pins):
+def convert(netlist, kit_pins, kit_empty):
     module = netlist["modules"]["itaro_test"]
     names, taken = name_nets(module)
     missing = set(PORTS) - {"vdd", "vss"} - set(names.values())
@@ -99,10 +112,16 @@ def convert(netlist, kit_pins):
 
     lines = []
     counts = {}
+    skipped = {}
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in kit_pins:
             raise SystemExit(f"cell {name} of type {kind} is not a kit subcircuit")
+        if kind in kit_empty:
+            if any(pin not in RAILS for pin in kit_pins[kind]):
+                raise SystemExit(f"cell {name} ({kind}) has signal pins but no device")
+            skipped[kind] = skipped.get(kind, 0) + 1
+            continue
         directions = cell.get("port_directions", {})
         nodes = []
         for pin in kit_pins[kind]:
@@ -122,9 +141,9 @@ def convert(netlist, kit_pins):
             node = net(bits[0])
             nodes.append(node)
             if directions.get(pin) == "output":
-                drivers.setdefault(node, []).append(name)
+                drivers.setdefault(node, []).append(f"{name} ({kind})")
             else:
-                loads.setdefault(node, []).append(name)
+                loads.setdefault(node, []).append(f"{name} ({kind})")
         extra = set(cell["connections"]) - set(kit_pins[kind])
         if extra:
             raise SystemExit(f"cell {name} ({kind}) has pins {sorted(extra)} that the kit lacks")
@@ -142,7 +161,7 @@ def convert(netlist, kit_pins):
         if len(found) > 1:
             raise SystemExit(f"net {node} is driven by {found}")
 
-    return lines, counts
+    return lines, counts, skipped, drivers, loads
 
 
 def main():
@@ -150,20 +169,27 @@ def main():
     parser.add_argument("netlist", help="Yosys JSON netlist")
     parser.add_argument("kit", help="kit standard-cell SPICE library")
     parser.add_argument("output", help="SPICE subcircuit to write")
+    parser.add_argument("--source", default="rtl/itaro_test.sv", help="origin named in the title")
     args = parser.parse_args()
 
     with open(args.netlist) as handle:
         netlist = json.load(handle)
-    lines, counts = convert(netlist, read_kit_pins(args.kit))
+    lines, counts, skipped, drivers, loads = convert(netlist, *read_kit(args.kit))
 
     with open(args.output, "w") as out:
-        out.write("* test logic as kit cells, generated from rtl/itaro_test.sv\n\n")
+        out.write(f"* test logic as kit cells, generated from {args.source}\n")
+        if skipped:
+            listed = ", ".join(f"{number} {kind}" for kind, number in sorted(skipped.items()))
+            out.write(f"* left out, as their kit subcircuits hold no device: {listed}\n")
+        out.write("\n")
         out.write(f".subckt itaro_test {' '.join(PORTS)}\n")
         out.write("\n".join(lines))
         out.write("\n.ends\n")
 
     flops = sum(number for kind, number in counts.items() if "__df" in kind)
-    print(f"{args.output}: {sum(counts.values())} cells, {flops} flip-flops", file=sys.stderr)
+    print(f"{args.output}: {sum(counts.values())} cells, {flops} flip-flops, "
+          f"{sum(skipped.values())} without devices left out", file=sys.stderr)
+    print(f"ref_clk drives {', '.join(loads.get('ref_clk', [])) or 'nothing'}", file=sys.stderr)
 
 
 if __name__ == "__main__":
