@@ -142,9 +142,10 @@ not exist yet and stands in the pending list.
      - The powerdown bench uses the logic as Yosys writes it. The routed logic adds port, clock
        tree and hold buffers that leak too, and no row sees them.
      - serious
-     - Open. The powerdown bench must take the flow's final routed netlist once the flow exists.
-     - powerdown with the routed logic
-     - not built
+     - The powerdown bench takes the flow's final routed netlist, every placed cell that has
+       devices, connected by pin name (see L6).
+     - powerdown
+     - yes
    * - D1
      - Converter with nfet_01v8_lvt pair, tails to VSS and pfet diodes: the steering width can't
        exceed about +-0.3 V, because at VIN = 0.4 V the tail runs out of headroom and at 1.4 V the
@@ -291,7 +292,15 @@ not exist yet and stands in the pending list.
      - logic_bench, planted terminal-count fault
      - yes
    * - L6
-     - @L6@
+     - ff, 1.98 V, 85 C, EN low: a trial flow added 60 cells, and the logic leaked 16.8 nA as
+       synthesised and 50.7 nA as routed on the kit's transistor models (0.88 and 1.50 uA by
+       Liberty, which those models contradict by about 30 times).
+     - serious
+     - The powerdown bench simulates the routed netlist on the kit's transistor models, and the
+       logic's leakage budget of 500 nA is taken from them. The routed logic alone draws 27.2 nA
+       there with REF_CLK running.
+     - powerdown
+     - yes
    * - L7
      - ff, 1.98 V, 85 C, EN low with REF_CLK running at 100 MHz: 26.4 uA in the test logic (schematic,
        logic as kit cells), against 1 uA.
