@@ -94,14 +94,14 @@ def ring_lines(iring, itail, cmix):
             "xload_ckdiv4 ckdiv4 0 0 vb vb ckdiv4_b sky130_fd_sc_hd__inv_2", "cload_ckdiv4 ckdiv4 0 10f"]
 
 
-def ring_curve(code, iring, itail):
+def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS):
     """f of the ring core against C, twelve periods after the first twelve at each ratio."""
     middle = spice.corner()["vdd"] / 2
     control = ["save v(n)"]
     for index, cmix in enumerate(RATIOS):
         if index:
             control += [f"alterparam cmix={cmix:g}", "reset"]
-        control += [f"tran 10p {RING_STOP_NS:g}n", f"let a{index} = -1", f"let b{index} = -1",
+        control += [f"tran 10p {stop_ns:g}n", f"let a{index} = -1", f"let b{index} = -1",
                     f"meas tran a{index} when v(n)={middle:g} rise=12",
                     f"meas tran b{index} when v(n)={middle:g} rise=24",
                     f"let f{index} = 12 / (b{index} - a{index}) / 1e6", f'echo "f{index} = $&f{index}"']
@@ -174,7 +174,9 @@ def main():
         codes = list(range(16)) if args.codes == "all" else [best]
         iring, itail = currents[best]
         curve = pool.submit(converter_curve, itail)
-        rings = {code: pool.submit(ring_curve, code, *currents[code]) for code in codes}
+        # codes away from the best one run down to about 300 MHz, so their runs are longer
+        rings = {code: pool.submit(ring_curve, code, *currents[code],
+                                   RING_STOP_NS if code == best else 2 * RING_STOP_NS) for code in codes}
         vdiff, ratio = curve.result()
         c_mid = float(np.interp(0.0, vdiff, ratio))
         ring_ns = pool.submit(ring_settle, iring, itail, c_mid)

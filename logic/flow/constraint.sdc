@@ -10,8 +10,9 @@ if {[llength $ref_clk_run] > 0} {
 create_clock -name ref_clk -period 10.0 $ref_clk_root
 
 # The counter clock is timed at 2.5 ns, where the count saturates, but at 4.0 ns at the slow
-# Liberty corner (ss, 1.60 V), where the VCO reaches 967 MHz at most (242 MHz after the divider).
-# The flow loads both corners at once and takes 4.0 ns, as setup binds at the slow corner.
+# Liberty corner (ss, 1.60 V), where the VCO reaches 907 MHz at most (code 15, VCTRL 1.4 V, in
+# the model's records at ss, 1.62 V, -40 C), 227 MHz after the divider. The flow loads both
+# corners at once and takes 4.0 ns, as setup binds at the slow corner.
 if {[info exists ::timed_corner] && $::timed_corner eq "fast"} {
     set ckcnt_period 2.5
 } else {

@@ -60,8 +60,9 @@ highest and 246.2 MHz/V).
 ## Use
 
 The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, netgen and
-KLayout (which `signoff` runs on the layout), Python 3 with numpy, pytest and gdstk, the SKY130
-PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that CI runs on every
+KLayout (which `signoff` runs on the layout), OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with numpy, pytest and gdstk (and matplotlib
+for the datasheet's plots), the SKY130 PDK (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that CI runs on every
 configuration in `signoff/`: `signoff/itaro.toml` holds every row of the specification, and
 `signoff/ring_core.toml` signs off the drawn ring core and plain ring (DRC, LVS, extraction and
 the frequency rows of each ring alone). Only a last line of `SIGNOFF PASS` is signed off;
@@ -71,6 +72,7 @@ the frequency rows of each ring alone). Only a last line of `SIGNOFF PASS` is si
 |---|---|
 | `make run` | the whole VCO at typical: band search, f at mid control and the tuning curve |
 | `make layout` | draws the ring core and the plain ring with `layout/ring_core.py` into `build/layout/` |
+| `make flow` | takes the test logic through the stock OpenROAD flow for sky130hd into `build/flow/`, and writes its routed netlist as kit cells for the power-down bench |
 | `make test` | builds everything from source, runs the pytest cases, runs `signoff run` on each configuration and prints `signoff/pending` |
 
 Block runs that are not sign-off rows are make targets whose results are kept in
@@ -79,7 +81,11 @@ Block runs that are not sign-off rows are make targets whose results are kept in
 for CI are make targets whose results are kept in [doc/results.rst](doc/results.rst):
 `make mismatch-tuning` (tuning and Kvco over 30 mismatch samples), `make crossings` (the shortest
 bench of each block at the supply and passive crossings) and `make startup-ends` (start-up with
-VCTRL at 0.4 and 1.4 V under mismatch). `make sizing` prints the sizes that the netlists use.
+VCTRL at 0.4 and 1.4 V under mismatch) and `make model-records` (the model's tuning curves in
+10 mV steps at every band code, and the 1024-cycle count sequence through the tester procedure,
+at the three corners). `make sizing` prints the sizes that the netlists use.
+`python3 -m itaro.tester RECORD` turns a tester's record of one part into fmin, fmax and Kvco.
+`doc/plots.py` draws the datasheet's plots from a whole signoff run.
 
 ## Pins
 
@@ -97,11 +103,11 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 | vref | analog input | 0.9 V reference |
 | vtlo, vthi | analog input | test voltages, 0.4 and 1.4 V |
 | test_en | input | starts the test sequence, low in normal use |
-| win_long | input | count window of 1024 reference cycles when high, 32 when low |
-| ref_clk | input | 100 MHz test reference, held low outside test mode |
+| win_long | input | count window of 1024 reference cycles when high, 32 when low, read once at the start of the sequence |
+| ref_clk | input | 100 MHz count reference; may keep running while the macro is off, and is stopped at the macro's input while EN or TEST_EN is low |
 | ckout | output | full-rate clock |
 | ckdiv2, ckdiv4 | output | divided clocks |
-| count11 to count0 | output | result of the last count window |
+| count11 to count0 | output | result of the last count window; 4095 when the count saturates, 0 when CKCNT did not run, 0 while EN or TEST_EN is low |
 | valid | output | high for 8 reference cycles once the count is complete |
 | phase | output | low for the VTLO window, high for the VTHI window |
 
@@ -132,10 +138,11 @@ extracted:
 |---|---|
 | ip/ | one SPICE file for each block and the top level |
 | layout/ | the gdstk script of the ring core and the plain ring, and its picture's script |
-| rtl/, logic/ | test logic and the scripts that make its kit-cell and d_cosim views |
+| rtl/, logic/ | test logic, the scripts that make its kit-cell and d_cosim views, and its flow script and constraints (logic/flow/) |
+| model/ | the real-number SystemVerilog model of the macro |
 | sizing/ | sizing scripts; their ngspice tables are build products |
 | benches/ | sign-off benches and block runs |
-| itaro/ | measurement code used by the benches |
+| itaro/ | measurement code used by the benches, and the tester procedure |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| tests/ | pytest cases, the logic's Icarus bench and the planted faults |
-| doc/ | design review, results, block runs, notes on design failures and the layout picture |
+| tests/ | pytest cases, the logic's Icarus benches and their inputs, and the planted faults |
+| doc/ | datasheet and its plots, design review, results, block runs, notes on design failures |
