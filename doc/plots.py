@@ -55,7 +55,7 @@ def tuning_plots(run, label):
     save(gain, "kvco.png", f"Kvco with the best band code, {label}")
 
 
-def band_map_plot(blocks):
+def band_map_plot(blocks, label):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, name in CORNERS.items():
         path = blocks / f"band_map_{corner}.txt"
@@ -69,7 +69,7 @@ def band_map_plot(blocks):
     axes.set_ylabel("CKOUT at VCTRL = VREF (MHz)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    save(figure, "band_map.png", "Band map, ring core extracted, other blocks schematic")
+    save(figure, "band_map.png", f"Band map, ring core extracted, {label}")
 
 
 def startup_plot(run, label):
@@ -112,10 +112,11 @@ def main():
     parser.add_argument("--run", required=True, help="signoff's folder of a whole run of signoff/itaro.toml")
     parser.add_argument("--label", required=True, help="the run's name, printed on each plot")
     parser.add_argument("--blocks", default=str(ROOT / "build" / "blocks"), help="folder of the band map run")
+    parser.add_argument("--blocks-label", required=True, help="the band map run's name")
     args = parser.parse_args()
     run = Path(args.run)
     tuning_plots(run, args.label)
-    band_map_plot(Path(args.blocks))
+    band_map_plot(Path(args.blocks), args.blocks_label)
     startup_plot(run, args.label)
     technique_plot(run, args.label)
 

@@ -4,9 +4,183 @@ Results
 This document records the whole sign-off runs of the Itaro VCO and the longer runs kept outside
 CI. From run S5 on, the ring core and the plain ring are simulated from the extracted netlists of
 their drawn layout (capacitance only, Magic), and the bias, converter and output buffer from their
-schematics with estimated wire loads. The test logic is simulated as kit cells (power-down) or as
-its RTL in Icarus through d_cosim (test mode and start-up). The model does not exist yet. Runs S1
-to S4 were made on the first circuit, with every block a schematic.
+schematics with estimated wire loads. The test logic is simulated as kit cells (power-down, from
+run S9 on the flow's routed netlist) or as its RTL in Icarus through d_cosim (test mode and
+start-up). From run S9 on, the real-number model and the logic's benches around it are part of
+every run. Runs S1 to S4 were made on the first circuit, with every block a schematic.
+
+Run S9, CI
+----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-26, at commit 4ae7539 ("Model bench:
+longer ring runs at codes away from the best one; counter clock's slow-corner rate cited from the
+model's records; README: flow, model records, tester, pins"), ring core extracted, other blocks
+schematic, with no other job of this project running. Wall time 2909 s: 2030 s in the itaro spec
+check, 459 s in its planted faults and about 230 s in the ring core configuration; 53 pytest cases
+passed. Verdicts: itaro SIGNOFF PASS (25 of 25 rows, the phase-noise stretch row missed and
+printed, 3 of 3 planted faults caught), ring_core SIGNOFF PASS. This is the first run with the
+model, the new test logic, its benches and its flow, and the power-down bench on the routed logic
+with REF_CLK running. Every analog figure equals run S8's except testmode, whose counts moved by
+one CKCNT edge of synchroniser latency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+     - mismatch, worst of 8
+     - status
+   * - function_tt, function: CKDIV4 at VREF, best code (MHz)
+     - 194 to 206, 190 to 210
+     - 199.75 (code 5)
+     - 202.32 (code 12)
+     - 196.99 (code 7)
+     -
+     - met
+   * - tuning_low: lowest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at most 776
+     - 724.1
+     - 755.8
+     - 699.2
+     - 743.1 (sample 4)
+     - met
+   * - tuning_high: highest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at least 824
+     - 873.6
+     - 842.9
+     - 898.3
+     - 847.2 (sample 5)
+     - met
+   * - kvco: largest in 50 mV steps (MHz/V)
+     - at most 400
+     - 169.7
+     - 132.9
+     - 295.1
+     - 217.6 (sample 3)
+     - met
+   * - technique: NOR span over plain span
+     - at most 0.6
+     - 0.3703
+     -
+     -
+     -
+     - met
+   * - startup: EN to settled period (ns)
+     - at most 100
+     - 46.6
+     - 46.9
+     - 51.4
+     -
+     - met
+   * - bias_start: EN to settled reference (ns)
+     - at most 50
+     - 25.5
+     - 28.9
+     - 30.2
+     -
+     - met
+   * - bias_ramp: reference after a supply ramp (%)
+     - 98 to 102
+     - 100
+     - 100
+     - 100
+     -
+     - met
+   * - powerdown: supply current, EN low, REF_CLK at 100 MHz, routed logic (uA)
+     - at most 1
+     -
+     -
+     - 0.0720
+     -
+     - met
+   * - active: supply current running (mA)
+     - at most 1.2
+     - 0.5421
+     -
+     -
+     -
+     - met
+   * - testmode: 32-cycle count error (counts)
+     - at most 1
+     - 0.107 (58, 70)
+     - 0.536 (61, 67)
+     - 0.115 (56, 72)
+     -
+     - met
+   * - model_agreement: model against transistors at VREF (%), model
+     - at most 3
+     - 0.537 (803.6 against 799.3 MHz)
+     - 0.441 (812.8 against 809.3 MHz)
+     - 0.907 (794.3 against 787.2 MHz)
+     -
+     - met
+   * - model_kvco: the model's largest Kvco in 50 mV steps (MHz/V), model
+     - at most 400
+     - 174.3
+     - 139.8
+     - 310.8
+     -
+     - met
+   * - logic_bench: failures of the bench around the model, RTL
+     - 0
+     - 0
+     -
+     -
+     -
+     - met
+   * - logic_reset: unknown outputs after reset, RTL
+     - 0
+     - 0
+     -
+     -
+     -
+     - met
+   * - flow_drc, flow_antenna: violations of the routed logic
+     - 0
+     - 0 and 0
+     -
+     -
+     -
+     - met
+   * - setup_slow, hold_slow: slack at the slow Liberty corner, 5% derate (ns)
+     - at least 0
+     - 0.4144 and 0.1712
+     -
+     -
+     -
+     - met
+   * - setup_fast, hold_fast: slack at the fast Liberty corner, 5% derate (ns)
+     - at least 0
+     - 1.5758 and 0.1196
+     -
+     -
+     -
+     - met
+   * - phase_noise at 1 MHz, stretch (dBc/Hz)
+     - at most -85
+     - -72.72
+     - -73.47
+     - -70.45
+     -
+     - missed
+
+The flow and logic rows sit at the typical corner only because their benches simulate no corner.
+The flow times the routed logic at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) Liberty corners, with CKCNT at 4.0 ns and 2.5 ns, and took 56 s of its own step times.
+The model's start-up delay read 35.4, 42.8 and 41.9 ns at tt, ss and ff. The planted faults:
+the degeneration resistor at a fifth of its length took the model's Kvco to 338.4 to 480.0 MHz/V
+over the corners, above the limit at two of them (480.0 at ff), and model_kvco caught it; the
+window's terminal count off by one gave 76 failures of logic_bench; the bias start-up gate on the
+wrong enable gave bias_start from 62.9 to 1400 ns; the mixer leg with fewer fingers failed LVS.
+
+Wall time of each bench run, from the first to the last file that it wrote, in seconds: tuning
+731 to 826 for each of its eleven runs, testmode 830 to 926, technique 351, model 245 to 299,
+startup 187 to 214, powerdown 164, active 119, function 67 to 101, phase_noise 15 to 18,
+bias_start 10 to 13, logic 6, flow 4 (reading the result of make flow, which took about 70 s of
+wall time in the build), logic_reset under 1.
 
 Run S8, CI
 ----------

@@ -23,10 +23,12 @@ off, and counts its own frequency against a 100 MHz reference for a production t
 
 The ring core and the plain ring are simulated from the extracted netlists of their drawn layout
 (Magic, capacitance only); the bias, converter and output buffer are schematics with estimated
-wire loads. Every figure below comes from run S8, the CI run of 2026-12-25 at commit 0c9177f (run S7 gave the same),
-which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs. Rows
-not met yet, and parts not built yet, stand in [signoff/pending](signoff/pending). The mismatch
-figures are the worst of eight fixed-seed samples at typical, each with its own band code.
+wire loads. Every figure below comes from run S9, the CI run of 2026-12-26 at commit 4ae7539,
+which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs; the
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives them with the macro's description.
+Rows not met yet stand in [signoff/pending](signoff/pending). The mismatch figures are the worst
+of eight fixed-seed samples at typical, each with its own band code. Model rows come from the
+real-number model, logic rows from the RTL in Icarus, flow rows from the routed test logic.
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
@@ -42,18 +44,25 @@ figures are the worst of eight fixed-seed samples at typical, each with its own 
 | startup, EN to settled period | at most 100 ns | 46.6 ns | 51.4 ns, ff 1.98 V 85 C | met |
 | bias_start, EN to settled reference | at most 50 ns | 25.5 ns | 30.2 ns, ff 1.98 V 85 C | met |
 | bias_ramp, reference after a supply ramp | 98 to 102 % | 100 % | 100 % | met |
-| powerdown, supply current with EN low | at most 1 uA | | 0.0600 uA, ff 1.98 V 85 C | met |
+| powerdown, supply current with EN low, REF_CLK running | at most 1 uA | | 0.0720 uA, ff 1.98 V 85 C | met |
 | active, supply current running | at most 1.2 mA | 0.5421 mA | | met |
-| testmode, 32-cycle count error | at most 1 count | 0.108 | 0.536, ss 1.62 V -40 C | met |
+| testmode, 32-cycle count error | at most 1 count | 0.107 | 0.536, ss 1.62 V -40 C | met |
+| model_agreement, model against transistors at VREF | at most 3 % | 0.537 % | 0.907 %, ff 1.98 V 85 C | met |
+| model_kvco, the model's largest Kvco | at most 400 MHz/V | 174.3 MHz/V | 310.8 MHz/V, ff 1.98 V 85 C | met |
+| logic_bench, failures around the model | 0 | 0 | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | met |
+| flow_drc, flow_antenna, violations after routing | 0 | 0, 0 | | met |
+| setup_slow, hold_slow, 5% derate | at least 0 ns | | 0.4144 ns, 0.1712 ns | met |
+| setup_fast, hold_fast, 5% derate | at least 0 ns | | 1.5758 ns, 0.1196 ns | met |
 | phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -72.7 dBc/Hz | -70.5 dBc/Hz, ff 1.98 V 85 C | missed |
-| model, logic bench, logic reset, flow rows | | | | not built |
 
-The drawn ring core and plain ring pass their own configuration, `signoff/ring_core.toml` (DRC,
-LVS, extraction and the frequency rows of each ring alone), with an area of 2994.9 um² (3055 um² for the plain ring).
-The same doc records the runs kept outside CI: the band and function runs at the supply and
-passive crossings, start-up with VCTRL at both ends of its range, and tuning and Kvco over 30
-mismatch samples at typical, where every sample meets its rows (worst 751.5 MHz lowest, 842.1 MHz
-highest and 246.2 MHz/V).
+Both configurations end in `SIGNOFF PASS` in run S9, and the four planted faults are caught. The
+drawn ring core and plain ring pass their own configuration, `signoff/ring_core.toml` (DRC, LVS,
+extraction and the frequency rows of each ring alone), with an area of 2994.9 um² (3055 um² for
+the plain ring). The results document also records the runs kept outside CI: the band and
+function runs at the supply and passive crossings, start-up with VCTRL at both ends of its range,
+tuning and Kvco over 30 mismatch samples at typical, where every sample meets its rows (worst
+751.5 MHz lowest, 842.1 MHz highest and 246.2 MHz/V), and the model's records.
 
 ![ring core layout](doc/ring_core_layout.png)
 
@@ -113,24 +122,29 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 
 ## Run time
 
-The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 1801 s of wall time on 8
-cores in run S7 (commit 7ede57b, 1603 s of it in the spec check) and 2270 s in run S8 (commit
-0c9177f, the same benches), both with no other job of the project running. Both miss the aim of
-30 minutes; the same bench runs vary by up to a third between runs on this machine. Wall time of
-each bench run in run S7, from the first to the last file that it wrote, with the ring core
+The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2909 s of wall time on 8
+cores in run S9 (commit 4ae7539): 2030 s in the itaro spec check, 459 s in its planted faults and
+about 230 s in the ring core configuration, with no other job of the project running. It misses
+the aim of 30 minutes; runs S7 and S8, without the model, logic and flow benches, took 1801 s and
+2270 s, and the same bench runs vary by up to a third between runs on this machine. Wall time of
+each bench run in run S9, from the first to the last file that it wrote, with the ring core
 extracted:
 
 | bench | runs | wall time of one run (s) |
 |---|---|---|
-| tuning | 3 corners and 8 mismatch samples | 611 to 661 |
-| testmode | 3 corners | 662 to 732 |
-| technique | typical | 262 |
-| startup | 3 corners | 171 to 201 |
-| active | typical | 113 |
-| function | 3 corners | 52 to 78 |
-| powerdown | ff 1.98 V 85 C | 21 |
-| phase_noise | 3 corners | 13 |
-| bias_start | 3 corners | 9 to 10 |
+| tuning | 3 corners and 8 mismatch samples | 731 to 826 |
+| testmode | 3 corners | 830 to 926 |
+| technique | typical | 351 |
+| model | 3 corners, and 3 more for its planted fault | 245 to 299 |
+| startup | 3 corners | 187 to 214 |
+| powerdown | ff 1.98 V 85 C | 164 |
+| active | typical | 119 |
+| function | 3 corners | 67 to 101 |
+| phase_noise | 3 corners | 15 to 18 |
+| bias_start | 3 corners | 10 to 13 |
+| logic | no corner | 6 |
+| flow | no corner, reading the result of `make flow` (about 70 s in the build) | 4 |
+| logic_reset | no corner | under 1 |
 
 ## Layout of the repository
 
