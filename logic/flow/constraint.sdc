@@ -1,12 +1,7 @@
 # clocks
 # REF_CLK keeps running while the macro is off, so its clock is created on the output of the
 # gate that stops it. The tree then starts after the gate, and the port drives that gate alone.
-set ref_clk_run [get_nets -quiet ref_clk_run]
-if {[llength $ref_clk_run] > 0} {
-    set ref_clk_root [get_pins -of_objects $ref_clk_run -filter "direction == output"]
-} else {
-    set ref_clk_root [get_ports ref_clk]
-}
+set ref_clk_root [get_pins -of_objects [get_nets ref_clk_run] -filter "direction == output"]
 create_clock -name ref_clk -period 10.0 $ref_clk_root
 
 # The counter clock is timed at 2.5 ns, where the count saturates, but at 4.0 ns at the slow

@@ -7,6 +7,4 @@ detailed_placement
 # The REF_CLK port net is released for the antenna diode that routing may add to it. Port buffering
 # and the tree are behind it, later repairs leave its unconstrained path alone, and run.sh checks
 # the port's loads on the routed result.
-if {[llength [get_nets -quiet ref_clk_run]] > 0} {
-    unset_dont_touch [get_nets ref_clk]
-}
+unset_dont_touch [get_nets ref_clk]

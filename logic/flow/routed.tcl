@@ -13,20 +13,20 @@ foreach iterm [[$block findNet ref_clk] getITerms] {
 }
 set gated [$block findNet ref_clk_run]
 if {$gated eq "NULL"} {
-    puts "ref_clk has no gate, and the port drives [llength $loads] pins"
-} else {
-    set gate NULL
-    foreach iterm [$gated getITerms] {
-        if {[$iterm isOutputSignal]} {
-            set gate [$iterm getInst]
-        }
-    }
-    if {[llength $loads] != 1 || $gate eq "NULL" || ![string match "[$gate getName]/*" [lindex $loads 0]]} {
-        puts "Error: the ref_clk port drives [join $loads {, }] besides its gate"
-        exit 1
-    }
-    puts "ref_clk drives [lindex $loads 0] alone"
+    puts "Error: the routed logic has no net ref_clk_run, the output of the REF_CLK gate"
+    exit 1
 }
+set gate NULL
+foreach iterm [$gated getITerms] {
+    if {[$iterm isOutputSignal]} {
+        set gate [$iterm getInst]
+    }
+}
+if {[llength $loads] != 1 || $gate eq "NULL" || ![string match "[$gate getName]/*" [lindex $loads 0]]} {
+    puts "Error: the ref_clk port drives [join $loads {, }] besides its gate"
+    exit 1
+}
+puts "ref_clk drives [lindex $loads 0] alone"
 
 # every placed cell, fill and taps too
 write_verilog $::env(FLOW_OUT)/itaro_test_routed.v

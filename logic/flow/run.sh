@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: logic/flow/run.sh [OUT]   (default build/flow)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
