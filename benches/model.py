@@ -94,24 +94,24 @@ def ring_lines(iring, itail, cmix):
             "xload_ckdiv4 ckdiv4 0 0 vb vb ckdiv4_b sky130_fd_sc_hd__inv_2", "cload_ckdiv4 ckdiv4 0 10f"]
 
 
-def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS):
+def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS, ratios=RATIOS):
     """f of the ring core against C, twelve periods after the first twelve at each ratio."""
     middle = spice.corner()["vdd"] / 2
     control = ["save v(n)"]
-    for index, cmix in enumerate(RATIOS):
+    for index, cmix in enumerate(ratios):
         if index:
             control += [f"alterparam cmix={cmix:g}", "reset"]
         control += [f"tran 10p {stop_ns:g}n", f"let a{index} = -1", f"let b{index} = -1",
                     f"meas tran a{index} when v(n)={middle:g} rise=12",
                     f"meas tran b{index} when v(n)={middle:g} rise=24",
                     f"let f{index} = 12 / (b{index} - a{index}) / 1e6", f'echo "f{index} = $&f{index}"']
-    log = spice.run(block_deck(f"itaro ring core f(C) at code {code}", "\n".join(ring_lines(iring, itail, RATIOS[0])),
+    log = spice.run(block_deck(f"itaro ring core f(C) at code {code}", "\n".join(ring_lines(iring, itail, ratios[0])),
                                "\n".join(control)), f"ring_code{code:02d}")
-    found = spice.values(log, [f"f{index}" for index in range(len(RATIOS))])
-    freqs = [found[f"f{index}"] for index in range(len(RATIOS))]
+    found = spice.values(log, [f"f{index}" for index in range(len(ratios))])
+    freqs = [found[f"f{index}"] for index in range(len(ratios))]
     if min(freqs) <= 0:
         raise spice.SimulationError(f"the ring at code {code} gives no frequency at some ratio")
-    return freqs
+    return list(ratios), freqs
 
 
 def ring_settle(iring, itail, cmix):
@@ -129,7 +129,7 @@ def write_parameters(path, startup_ns, settle_ns, vdiff, ratio, rings):
     lines = [f"corner {spice.corner()['name']}", f"startup_ns {startup_ns:.4f}", f"settle_ns {settle_ns:.4f}"]
     lines += [f"cvin {x:.4f} {c:.6f}" for x, c in zip(vdiff, ratio)]
     for code in sorted(rings):
-        lines += [f"fc {code} {c:.4f} {f:.4f}" for c, f in zip(RATIOS, rings[code])]
+        lines += [f"fc {code} {c:.4f} {f:.4f}" for c, f in zip(*rings[code])]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -174,10 +174,15 @@ def main():
         codes = list(range(16)) if args.codes == "all" else [best]
         iring, itail = currents[best]
         curve = pool.submit(converter_curve, itail)
-        # codes away from the best one run down to about 300 MHz, so their runs are longer
-        rings = {code: pool.submit(ring_curve, code, *currents[code],
-                                   RING_STOP_NS if code == best else 2 * RING_STOP_NS) for code in codes}
+        rings = {best: pool.submit(ring_curve, best, *currents[best])}
         vdiff, ratio = curve.result()
+        # The other codes are taken over the converter's own range of C alone, because at ff the
+        # ring at code 0 stops beyond C = 0.9, and as they run down to about 300 MHz their runs
+        # are longer.
+        span = [float(ratio.min())] + [r for r in RATIOS if ratio.min() < r < ratio.max()] + [float(ratio.max())]
+        for code in codes:
+            if code != best:
+                rings[code] = pool.submit(ring_curve, code, *currents[code], 2 * RING_STOP_NS, span)
         c_mid = float(np.interp(0.0, vdiff, ratio))
         ring_ns = pool.submit(ring_settle, iring, itail, c_mid)
         rings = {code: future.result() for code, future in rings.items()}
