@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,7 +72,10 @@ def corner_header(name):
 
 def header(name, path):
     """A model header for one corner, with the files signoff includes, for runs made outside it."""
-    path.write_text(corner_header(name))
+    # runs of one bench in several threads write the same header, so it is replaced whole
+    scratch = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(corner_header(name))
+    os.replace(scratch, path)
     return path
 
 
