@@ -182,6 +182,68 @@ startup 187 to 214, powerdown 164, active 119, function 67 to 101, phase_noise 1
 bias_start 10 to 13, logic 6, flow 4 (reading the result of make flow, which took about 70 s of
 wall time in the build), logic_reset under 1.
 
+Model records
+-------------
+
+``make model-records`` on 2026-12-26, at commit 0b91e18 for tt and ff and at c4eabed for ss
+(the two differ only in how runs outside signoff write their model header), model figures. At
+each corner the model bench took its tables at every band code: bias currents, the converter's
+C(VIN - VREF), and the extracted ring core's f(C) at each code's currents, over 19 ratios at the
+best code and over the converter's own range of C (0.12 to 0.91 at ff) at the others. The model
+then gave the tuning curve in 10 mV steps at every code (``tuning_curves.txt`` in each corner's
+folder), and ran the 1024-cycle count sequence at the best code, whose record
+``itaro/tester.py`` turned into fmin, fmax and Kvco.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - COUNT at VTLO, VTHI
+     - fmin, tester (MHz)
+     - fmax, tester (MHz)
+     - Kvco, tester (MHz/V)
+     - model f(0.4 V), f(1.4 V) (MHz)
+     - model (f(1.4 V) - f(0.4 V)) / 1 V (MHz/V)
+   * - tt, 1.80 V, 27 C
+     - 5
+     - 1869, 2259
+     - 730.08 +- 0.39
+     - 882.42 +- 0.39
+     - 152.34 +- 0.78
+     - 730.38, 882.71
+     - 152.33
+   * - ss, 1.62 V, -40 C
+     - 12
+     - 1943, 2169
+     - 758.98 +- 0.39
+     - 847.27 +- 0.39
+     - 88.28 +- 0.78
+     - 759.24, 847.22
+     - 87.99
+   * - ff, 1.98 V, 85 C
+     - 7
+     - 1814, 2333
+     - 708.59 +- 0.39
+     - 911.33 +- 0.39
+     - 202.73 +- 0.78
+     - 708.63, 911.25
+     - 202.62
+
+The tester's figures lie within 0.31 MHz of the model's own frequencies, inside the count's
+quantisation of 0.39 MHz. The best-code figures of the bench equal run S9's at tt; at ss and ff
+the whole-VCO band search outside signoff gives 810.5 and 785.3 MHz against 809.3 and 787.2 MHz in
+run S9 with the same header and netlists, a difference whose cause was not found.
+
+Largest Kvco of the model in 50 mV steps over VCTRL 0.4 to 1.4 V at each code, in MHz/V: 173 to
+197 at tt and 114 to 155 at ss over all sixteen codes. At ff it falls from 1384 at code 0 through
+741 (code 2), 458 (code 4) and 392 (code 5) to 227 to 316 at codes 7 to 15, because the ring's
+f(C) at the lowest currents rises steeply above C = 0.8 (from 503 MHz at C = 0.80 to 767 MHz at
+0.91 at code 0). The band search picks code 7 at ff. The low codes have not been run on the
+transistors at ff, and the point stands in the pending list. Code 15 at 1.4 V reaches 1183.0 MHz
+at tt, 906.9 MHz at ss and 1261.5 MHz at ff, so CKCNT stays below 316 MHz and the count below
+saturation in the long window.
+
 Run S8, CI
 ----------
 
