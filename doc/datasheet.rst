@@ -368,7 +368,9 @@ stopped enable has been synchronised back into the REF_CLK domain.
 A sequence takes 2 x (16 + 32 + 8) REF_CLK cycles and a few of synchronisation with the short
 window (about 1.2 us), and 2 x (16 + 1024 + 8) with the long one (about 21 us). A stopped
 REF_CLK stops the sequence where it stands, with no VALID, and it goes on when REF_CLK runs
-again. The test logic holds 37 flip-flops and is timed for CKCNT at 2.5 ns at the fast corner
+again. A CKCNT that stops in the middle of a window leaves the counter's busy flag set, so no
+VALID follows until TEST_EN falls, and a CKCNT below about 10 MHz can raise VALID early in the
+short window. Both lie far below any frequency that the ring gives. The test logic holds 37 flip-flops and is timed for CKCNT at 2.5 ns at the fast corner
 and 4.0 ns at the slow one.
 
 In run S9 the 32-cycle counts of the whole circuit (extracted ring core, logic in Icarus) were 58

@@ -6,8 +6,7 @@ run that covers each. Findings R1 to R9 and M1 to M6 come from that review. Find
 came later from a second reading of the plan, and D1 to D3 from the first simulations of the
 blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
 single blocks at one corner (schematic figures). L1 to L7 come from a reading of the test logic's
-RTL and its views and from a trial run of the stock flow. A covering run marked "not built" does
-not exist yet and stands in the pending list.
+RTL and its views and from a trial run of the stock flow. Every covering run exists.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +75,8 @@ not exist yet and stands in the pending list.
      - serious
      - VALID rises only after the counter's gate has been synchronised back into the REF_CLK
        domain.
-     - testmode; logic bench at 150 and 250 MHz
-     - testmode yes, logic bench not built
+     - testmode; logic_bench (exact counts at 25 to 851 MHz)
+     - yes
    * - R9
      - EN rising at ss with the DAC on the beta multiplier's line: 1.2 pF, 110 ns to settle.
      - serious
