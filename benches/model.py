@@ -88,10 +88,7 @@ def ring_lines(iring, itail, cmix):
             f"iring vdd iring {iring:.5g}", f"ifast vdd ifast {{{itail:.5g} * cmix}}",
             f"islow vdd islow {{{itail:.5g} * (1 - cmix)}}",
             "xcore vdd 0 en iring ifast islow n itaro_ring_core", "cwn n 0 3f",
-            "xoutbuf vdd 0 en 0 n ckout ckdiv2 ckdiv4 ckcnt itaro_outbuf",
-            "xload_ckout ckout 0 0 vb vb ckout_b sky130_fd_sc_hd__inv_4", "cload_ckout ckout 0 20f",
-            "xload_ckdiv2 ckdiv2 0 0 vb vb ckdiv2_b sky130_fd_sc_hd__inv_2", "cload_ckdiv2 ckdiv2 0 10f",
-            "xload_ckdiv4 ckdiv4 0 0 vb vb ckdiv4_b sky130_fd_sc_hd__inv_2", "cload_ckdiv4 ckdiv4 0 10f"]
+            "xoutbuf vdd 0 en 0 n ckout ckdiv2 ckdiv4 ckcnt itaro_outbuf"] + vco.output_loads()
 
 
 def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS, ratios=RATIOS):

@@ -40,13 +40,17 @@ def sources(vdd, band, vctrl, en="dc", test_en=0.0, win_long=0.0, ref_clk=None):
     counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
     lines.append("xvco vdd 0 en band3 band2 band1 band0 vctrl vref vtlo vthi test_en win_long ref_clk "
                  f"ckout ckdiv2 ckdiv4 {counts} valid phase itaro_vco")
-    lines.append("xload_ckout ckout 0 0 vb vb ckout_b sky130_fd_sc_hd__inv_4")
-    lines.append("cload_ckout ckout 0 20f")
-    for name in ("ckdiv2", "ckdiv4"):
-        lines.append(f"xload_{name} {name} 0 0 vb vb {name}_b sky130_fd_sc_hd__inv_2")
-        lines.append(f"cload_{name} {name} 0 10f")
+    lines += output_loads()
     for name in [f"count{bit}" for bit in range(12)] + ["valid", "phase"]:
         lines.append(f"cload_{name} {name} 0 5f")
+    return lines
+
+
+def output_loads():
+    """CKOUT and the divided outputs loaded by kit inverters and wiring, on the bench supply vb."""
+    lines = ["xload_ckout ckout 0 0 vb vb ckout_b sky130_fd_sc_hd__inv_4", "cload_ckout ckout 0 20f"]
+    for name in ("ckdiv2", "ckdiv4"):
+        lines += [f"xload_{name} {name} 0 0 vb vb {name}_b sky130_fd_sc_hd__inv_2", f"cload_{name} {name} 0 10f"]
     return lines
 
 
