@@ -14,17 +14,19 @@ from itaro.spice import SimulationError, model_header, run  # noqa: E402
 
 NETLIST = ROOT / "ip" / "itaro_bias.spice"
 
-# the sign-off corners, both supply crossings and both passive crossings
+# the five sign-off corners, both supply crossings and both passive crossings
 CORNERS = {
     "tt_027C_1v80": ("tt", "typical", 27, 1.8),
     "ss_n40C_1v62": ("ss", "high", -40, 1.62),
     "ff_085C_1v98": ("ff", "low", 85, 1.98),
+    "ss_085C_1v62": ("ss", "high", 85, 1.62),
+    "ff_n40C_1v98": ("ff", "low", -40, 1.98),
     "ss_n40C_1v98": ("ss", "high", -40, 1.98),
     "ff_085C_1v62": ("ff", "low", 85, 1.62),
     "ss_n40C_1v62_rlow": ("ss", "low", -40, 1.62),
     "ff_085C_1v98_rhigh": ("ff", "high", 85, 1.98),
 }
-SIGNOFF = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98")
+SIGNOFF = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98", "ss_085C_1v62", "ff_n40C_1v98")
 
 CENTRE_STEPS = (7, 8, 9, 10)
 STEP_CENTRE_MAX = 6.0
@@ -41,6 +43,7 @@ NOISE_FREQUENCIES = (1e6, 10e6)
 
 RING_LOAD = "sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78"
 RING_SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98"
+FLOOR_LOAD = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 TAIL_LOAD = "sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
 TAIL_CASCODE = "sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58"
 
@@ -58,19 +61,25 @@ def bits(code, copy):
     return "".join(line + "\n" for line in lines)
 
 
-def instance(code, copy, ring, tail):
+def instance(code, copy, ring, tail, floor=None):
+    """One bias copy at a band code; its floor output feeds its own load unless a node is given."""
     pins = " ".join(f"band{bit}_{copy}" for bit in (3, 2, 1, 0))
-    return bits(code, copy) + f"x{copy} vdd 0 en {pins} {ring} {tail} itaro_bias\n"
+    text = bits(code, copy) + f"x{copy} vdd 0 en {pins} {ring} {tail} {floor or 'ifloor_' + copy} itaro_bias\n"
+    if floor is None:
+        text += input_load(f"ifloor_{copy}", copy, "floor")
+    return text
 
 
 def input_load(node, copy, name):
-    """The input that the line feeds: the ring core's diode behind its switch (ring), or the
-    converter's two diodes under their cascodes (tail)."""
+    """The input that the line feeds: the ring core's diode behind its switch (ring), the ring
+    core's slow mixer diode behind its switch (floor), or the converter's two diodes under their
+    cascodes (tail)."""
     load = f"{name}_load_{copy}"
-    lines = f"c{name}_{copy} {node} 0 30f\nv{name}_{copy} {node} {load} 0\n"
-    if name == "ring":
+    lines = f"c{name}_{copy} {node} 0 {'20f' if name == 'floor' else '30f'}\nv{name}_{copy} {node} {load} 0\n"
+    if name in ("ring", "floor"):
+        diode = RING_LOAD if name == "ring" else FLOOR_LOAD
         return (lines + f"x{name}_switch_{copy} {load} high {name}_gate_{copy} 0 {RING_SWITCH}\n"
-                + f"x{name}_load_{copy} {load} {name}_gate_{copy} 0 0 {RING_LOAD}\n")
+                + f"x{name}_load_{copy} {load} {name}_gate_{copy} 0 0 {diode}\n")
     return lines + "".join(f"x{name}_cascode_{half}_{copy} {load} vref_in {name}_diode_{copy} 0 {TAIL_CASCODE}\n"
                            f"x{name}_load_{half}_{copy} {name}_diode_{copy} {load} 0 0 {TAIL_LOAD}\n"
                            for half in "ab")
@@ -202,8 +211,9 @@ class Bench:
         """An operating point of one copy at code 8, checked to be the running state, then one
         small-signal analysis."""
         body = ("rband3 high band3 1k\nrband2 0 band2 1k\nrband1 0 band1 1k\nrband0 0 band0 1k\n"
-                "xdut vdd 0 en band3 band2 band1 band0 iring itail itaro_bias\n"
+                "xdut vdd 0 en band3 band2 band1 band0 iring itail ifloor itaro_bias\n"
                 + input_load("iring", "op", "ring") + input_load("itail", "op", "tail")
+                + input_load("ifloor", "op", "floor")
                 + extra)
         control = ("op\nlet iring_op = i(vring_op)\nlet ref_line = v(xdut.ref_n)\nlet start_node = v(xdut.start)\n"
                    "echo row state $&iring_op $&ref_line $&start_node\n" + analysis)
@@ -228,8 +238,9 @@ class Bench:
         probes = [f"@m.xdut.{name}.m{model}" for name, *_, model in devices]
         probes = [f"{probe}[{quantity}]" for probe in probes for quantity in ("cgg", "capbd", "capbs")]
         body = ("rband3 high band3 1k\nrband2 high band2 1k\nrband1 high band1 1k\nrband0 high band0 1k\n"
-                "xdut vdd 0 en band3 band2 band1 band0 iring itail itaro_bias\n"
-                + input_load("iring", "op", "ring") + input_load("itail", "op", "tail"))
+                "xdut vdd 0 en band3 band2 band1 band0 iring itail ifloor itaro_bias\n"
+                + input_load("iring", "op", "ring") + input_load("itail", "op", "tail")
+                + input_load("ifloor", "op", "floor"))
         control = ("op\nlet ref_line = v(xdut.ref_n)\nlet start_node = v(xdut.start)\n"
                    "echo row state $&ref_line $&start_node\n"
                    + "".join(f"let c{k} = {probe}\necho row c{k} $&c{k}\n" for k, probe in enumerate(probes)))

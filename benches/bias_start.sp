@@ -11,9 +11,9 @@ rband3 band3_drive band3 1k
 rband2 band2 0 1k
 rband1 band1 0 1k
 rband0 band0 0 1k
-xbias vdd 0 en band3 band2 band1 band0 iring itail itaro_bias
+xbias vdd 0 en band3 band2 band1 band0 iring itail ifloor itaro_bias
 
-* loads of the EN-edge copy: the ring core's switched diode and the converter's cascoded diodes
+* loads of the EN-edge copy: the ring core's switched diodes and the converter's cascoded diodes
 vref_drive vref_source 0 0.9
 rref vref_source vref_load 1k
 cring iring 0 30f
@@ -26,6 +26,9 @@ xtail_cascode_a tail_load vref_load tail_diode 0 sky130_fd_pr__nfet_01v8_lvt w=1
 xtail_cascode_b tail_load vref_load tail_diode 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail_load_a tail_diode tail_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_load_b tail_diode tail_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cfloor ifloor 0 20f
+xfloor_switch ifloor vdd floor_gate 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xfloor_load ifloor floor_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supply ramp over 1 us with EN and band3 following the supply
 vramp vdd_ramp 0 pwl(0 0 1u {vdd})
@@ -34,7 +37,7 @@ rband3_ramp vdd_ramp band3_ramp 1k
 rband2_ramp band2_ramp 0 1k
 rband1_ramp band1_ramp 0 1k
 rband0_ramp band0_ramp 0 1k
-xramp vdd_ramp 0 en_ramp band3_ramp band2_ramp band1_ramp band0_ramp iring_ramp itail_ramp itaro_bias
+xramp vdd_ramp 0 en_ramp band3_ramp band2_ramp band1_ramp band0_ramp iring_ramp itail_ramp ifloor_ramp itaro_bias
 
 * loads of the ramp copy
 cring_ramp iring_ramp 0 30f
@@ -47,6 +50,9 @@ xtail_cascode_a_ramp tail_load_ramp vref_load tail_diode_ramp 0 sky130_fd_pr__nf
 xtail_cascode_b_ramp tail_load_ramp vref_load tail_diode_ramp 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail_load_a_ramp tail_diode_ramp tail_load_ramp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_load_b_ramp tail_diode_ramp tail_load_ramp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cfloor_ramp ifloor_ramp 0 20f
+xfloor_switch_ramp ifloor_ramp vdd_ramp floor_gate_ramp 0 sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xfloor_load_ramp ifloor_ramp floor_gate_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

@@ -29,10 +29,11 @@ def block_deck(title, body, control):
 
 
 def bias_currents(codes):
-    """IRING and ITAIL at each code, each line loaded by the input that it feeds."""
+    """IRING, ITAIL and the slow half's floor at each code, each line loaded by the input that it
+    feeds."""
     body = ["vsupply vdd 0 {vdd}", "vhigh high 0 {vdd}", "vref_source vref_drive 0 0.9",
             "rref vref_drive vref_in 1k", "ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})", "ren en_drive en 1k"]
-    control = ["save " + " ".join(f"i(vring_c{code}) i(vtail_c{code})" for code in codes),
+    control = ["save " + " ".join(f"i(vring_c{code}) i(vtail_c{code}) i(vfloor_c{code})" for code in codes),
                "tran 0.1n 200n 0 0.5n"]
     for code in codes:
         copy = f"c{code}"
@@ -41,11 +42,13 @@ def bias_currents(codes):
         body.append(bias_dac.input_load(f"itail_{copy}", copy, "tail").rstrip("\n"))
         control += [f"meas tran ring{code} avg i(vring_c{code}) from=150n to=200n",
                     f"meas tran tail{code} avg i(vtail_c{code}) from=150n to=200n",
-                    f'echo "ring{code} = $&ring{code}"', f'echo "tail{code} = $&tail{code}"']
+                    f"meas tran floor{code} avg i(vfloor_c{code}) from=150n to=200n",
+                    f'echo "ring{code} = $&ring{code}"', f'echo "tail{code} = $&tail{code}"',
+                    f'echo "floor{code} = $&floor{code}"']
     log = spice.run(block_deck("itaro bias currents", "\n".join(body), "\n".join(control)), "bias_currents")
-    names = [f"{line}{code}" for code in codes for line in ("ring", "tail")]
+    names = [f"{line}{code}" for code in codes for line in ("ring", "tail", "floor")]
     found = spice.values(log, names)
-    table = {code: (found[f"ring{code}"], found[f"tail{code}"]) for code in codes}
+    table = {code: (found[f"ring{code}"], found[f"tail{code}"], found[f"floor{code}"]) for code in codes}
     if any(min(currents) <= 0 for currents in table.values()):
         raise spice.SimulationError("a bias line carries no current")
     return table
@@ -80,18 +83,18 @@ def converter_curve(itail):
     return data["time"] - VREF, data["mix"]
 
 
-def ring_lines(iring, itail, cmix):
+def ring_lines(iring, itail, ifloor, cmix):
     """The ring core on bench currents at one band code, loaded by the output buffer."""
     return [".param cmix=" + f"{cmix:.4g}", "vdd vdd 0 {vdd}", "vbench vb 0 {vdd}",
             f"ven en_src 0 pwl(0 0 {EN_NS}n 0 {EN_NS + 0.1}n {{vdd}})",
             "xenbuf en_src 0 0 vb vb en sky130_fd_sc_hd__buf_2",
             f"iring vdd iring {iring:.5g}", f"ifast vdd ifast {{{itail:.5g} * cmix}}",
-            f"islow vdd islow {{{itail:.5g} * (1 - cmix)}}",
+            f"islow vdd islow {{{itail:.5g} * (1 - cmix) + {ifloor:.5g}}}",
             "xcore vdd 0 en iring ifast islow n itaro_ring_core", "cwn n 0 3f",
             "xoutbuf vdd 0 en 0 n ckout ckdiv2 ckdiv4 ckcnt itaro_outbuf"] + vco.output_loads()
 
 
-def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS, ratios=RATIOS):
+def ring_curve(code, iring, itail, ifloor, stop_ns=RING_STOP_NS, ratios=RATIOS):
     """f of the ring core against C, twelve periods after the first twelve at each ratio."""
     middle = spice.corner()["vdd"] / 2
     control = ["save v(n)"]
@@ -102,8 +105,9 @@ def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS, ratios=RATIOS):
                     f"meas tran a{index} when v(n)={middle:g} rise=12",
                     f"meas tran b{index} when v(n)={middle:g} rise=24",
                     f"let f{index} = 12 / (b{index} - a{index}) / 1e6", f'echo "f{index} = $&f{index}"']
-    log = spice.run(block_deck(f"itaro ring core f(C) at code {code}", "\n".join(ring_lines(iring, itail, ratios[0])),
-                               "\n".join(control)), f"ring_code{code:02d}")
+    deck = block_deck(f"itaro ring core f(C) at code {code}", "\n".join(ring_lines(iring, itail, ifloor, ratios[0])),
+                      "\n".join(control))
+    log = spice.run(deck, f"ring_code{code:02d}")
     found = spice.values(log, [f"f{index}" for index in range(len(ratios))])
     freqs = [found[f"f{index}"] for index in range(len(ratios))]
     if min(freqs) <= 0:
@@ -111,10 +115,10 @@ def ring_curve(code, iring, itail, stop_ns=RING_STOP_NS, ratios=RATIOS):
     return list(ratios), freqs
 
 
-def ring_settle(iring, itail, cmix):
+def ring_settle(iring, itail, ifloor, cmix):
     """EN edge to every period within 2% of settled, ring core on bench currents."""
     control = ["save v(n) v(en)", "tran 10p 120n", "wrdata ring_start.txt v(n) v(en)"]
-    spice.run(block_deck("itaro ring core start-up", "\n".join(ring_lines(iring, itail, cmix)),
+    spice.run(block_deck("itaro ring core start-up", "\n".join(ring_lines(iring, itail, ifloor, cmix)),
                          "\n".join(control)), "ring_start")
     data = measure.read_table(spice.workdir() / "ring_start.txt", ["v_n", "v_en"])
     vdd = spice.corner()["vdd"]
@@ -169,7 +173,7 @@ def main():
         best, measured = search.result()
         currents = currents.result()
         codes = list(range(16)) if args.codes == "all" else [best]
-        iring, itail = currents[best]
+        iring, itail, ifloor = currents[best]
         curve = pool.submit(converter_curve, itail)
         rings = {best: pool.submit(ring_curve, best, *currents[best])}
         vdiff, ratio = curve.result()
@@ -181,7 +185,7 @@ def main():
             if code != best:
                 rings[code] = pool.submit(ring_curve, code, *currents[code], 2 * RING_STOP_NS, span)
         c_mid = float(np.interp(0.0, vdiff, ratio))
-        ring_ns = pool.submit(ring_settle, iring, itail, c_mid)
+        ring_ns = pool.submit(ring_settle, iring, itail, ifloor, c_mid)
         rings = {code: future.result() for code, future in rings.items()}
         startup_ns = bias_ns.result() + ring_ns.result()
 
@@ -193,7 +197,8 @@ def main():
     kvco = measure.kvco(LEVELS, model_f)
 
     print(f"band = {best}", file=notes)
-    print(f"iring_ua = {iring * 1e6:.3f}, itail_ua = {itail * 1e6:.3f}, c_vref = {c_mid:.4f}", file=notes)
+    print(f"iring_ua = {iring * 1e6:.3f}, itail_ua = {itail * 1e6:.3f}, ifloor_ua = {ifloor * 1e6:.3f}, "
+          f"c_vref = {c_mid:.4f}", file=notes)
     for level, freq in zip(LEVELS, model_f):
         print(f"model {level:.2f} V {freq:.2f} MHz", file=notes)
     notes.close()

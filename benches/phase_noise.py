@@ -106,11 +106,12 @@ def bias_noise(vdd, size):
     bits = " ".join("vdd" if (CODE >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
     lines = ["itaro bias chain noise", spice.includes(top=False, logic=None, cells=False),
              f"vdd vdd 0 {vdd}",
-             f"xbias vdd 0 vdd {bits} iring itail itaro_bias",
+             f"xbias vdd 0 vdd {bits} iring itail ifloor itaro_bias",
              "vsense iring ring_in 0",
              mos("xnd", "ring_in", "ring_in", "0", "0", "nfet_01v8", size["xnd"]),
              "vtail itail tail_in 0",
              mos("xtd", "tail_in", "tail_in", "0", "0", "nfet_01v8", (2.0, 0.5)),
+             mos("xfd", "ifloor", "ifloor", "0", "0", "nfet_01v8", (2.0, 0.5)),
              "hsense current 0 vsense 1",
              "* the noise analysis needs an input; this one drives nothing",
              "vquiet quiet 0 dc 0 ac 1",

@@ -1,6 +1,6 @@
-* itaro_bias: threshold-referenced bias, band dac and output splitter
+* itaro_bias: threshold and ptat references, supply sense, band dac and output splitter
 
-.subckt itaro_bias vdd vss en band3 band2 band1 band0 iring itail
+.subckt itaro_bias vdd vss en band3 band2 band1 band0 iring itail ifloor
 
 * enable and band complements
 * pmos at l = 0.35, since l = 0.15 leaks tens of nA at ff 85 C with the supply across it
@@ -15,10 +15,9 @@ xband1_n band1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xband0_p band0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xband0_n band0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reference core
-* The vsg of the sense device across the resistor sets the current. A low-threshold pmos at
-* 0.6 uA/um moves further with process and temperature than the resistor, so the core runs 1.2
-* times its typical current at ss -40 C and 0.75 times at ff 85 C, against the ring's own speed.
+* threshold reference
+* The vsg of the sense device across the resistor sets the current, which rises in the cold and
+* at the slow corner.
 xheader top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_res top sense vss sky130_fd_pr__res_high_po w=0.69 l=159.8
 xsense drive sense top vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
@@ -45,8 +44,36 @@ xstart_drop drive start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=
 xstart_lift vdd start ref_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_cut start cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ptat reference
+* Beta multiplier in moderate inversion, whose current rises with temperature, to offset the
+* threshold reference's cold rise in the blend.
+xptat_header ptat_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptat_diode ptat_p ptat_p ptat_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptat_mirror ptat_n ptat_p ptat_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptat_a ptat_n ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four units of the diode
+xptat_b1 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptat_b2 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptat_b3 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptat_b4 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4.2 uA at tt
+xptat_res ptat_s vss vss sky130_fd_pr__res_high_po w=0.69 l=21.2
+* While ptat_n sits at zero, the pull-up raises ptat_start and the kick draws on the pmos diode.
+xptat_pull ptat_start en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_cut ptat_start ptat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptat_kick ptat_p ptat_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply sense
+* The ring runs faster at a fixed current as the supply rises, so the dac line loses the current
+* of a low-threshold diode and resistor across the supply. The diode sits near its
+* zero-temperature point, so the sense follows the supply and barely the temperature.
+xsupply_diode supply_p supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsupply_res supply_p supply_s vss sky130_fd_pr__res_high_po w=0.69 l=35.3
+xsupply_switch supply_s en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * buffer mirror, 16 units of 1.3 uA into the dac line
-* The unit count sets IRING and ITAIL together.
+* The dac line carries the threshold current plus the ptat copy less the supply copy. The
+* blend sets the law over corners, and the reference's finger count the scale.
 xbuffer1 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer2 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer3 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,6 +90,10 @@ xbuffer13 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=
 xbuffer14 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer15 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer16 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ptat copy, 2.33 times the beta multiplier's diode
+xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=4.66 l=1 ad=1.3514 as=1.3514 pd=9.9 ps=9.9
+* supply copy, 1.6 times the sense diode
+xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.34 l=2 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
 * cascode, which holds the buffer drains near 0.25 V at every supply
 xcascode dac_p cascode buffer vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode gate, 2 uA from a copy of the sense device
@@ -79,15 +110,17 @@ xclamp_start start en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xclamp_cascode cascode en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_dac dac_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp_sum sum en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_ptat_n ptat_n en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_ptat_p ptat_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_ptat_start ptat_start en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_supply supply_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dac reference
 * 2.5 um fingers at gm/id = 11.5
-xref1 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xref2 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xref3 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xref4 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xref5 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xref6 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xref1 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xref2 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xref3 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xref4 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
 * replica of the splitter at its code 8 density, so the fingers see the drain voltage of the units
 xreplica dac_p en_n dac_d vdd sky130_fd_pr__pfet_01v8 w=25.3 l=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 
@@ -124,7 +157,7 @@ xunit14b sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.33 l=0.5 ad=0.6757 as=0.
 xunit15a sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.5 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
 xunit15b sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.5 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
 
-* splitter, three instances to IRING and two to ITAIL
+* splitter, three instances to IRING, two to ITAIL and 0.6 of one to the slow mixer half's floor
 * The gate sits at vss while running, which holds the unit drains 0.28 V below vdd at ss with no
 * cascode bias line. The length keeps each share within 2% for an output from 0.5 to 1.0 V.
 xring1 iring en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
@@ -132,6 +165,9 @@ xring2 iring en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 
 xring3 iring en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
 xtail1 itail en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
 xtail2 itail en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
+* The fast mixer half outruns a slow half that carries under a third of ITAIL at the fast
+* corner, where f(C) then climbs steeply above C = 0.8, so ISLOW never falls below 0.3 ITAIL.
+xfloor ifloor en_n sum vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
 
 * unit gate tree
 * Each unit gate j = m * 2^k (m odd) joins unit j - 2^k while band bit k is high and unit j + 2^k
@@ -218,6 +254,13 @@ cw_ref_n ref_n vss 20f
 cw_start start vss 2f
 cw_copy copy vss 2f
 cw_cascode cascode vss 5f
+cw_ptat_top ptat_top vss 3f
+cw_ptat_p ptat_p vss 5f
+cw_ptat_n ptat_n vss 5f
+cw_ptat_s ptat_s vss 3f
+cw_ptat_start ptat_start vss 2f
+cw_supply_p supply_p vss 5f
+cw_supply_s supply_s vss 2f
 cw_buffer buffer vss 5f
 cw_dac_p dac_p vss 30f
 cw_dac_d dac_d vss 5f

@@ -3,7 +3,7 @@
 .subckt itaro_vco vdd vss en band3 band2 band1 band0 vctrl vref vtlo vthi test_en win_long ref_clk
 + ckout ckdiv2 ckdiv4 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1
 + count0 valid phase
-xbias vdd vss en band3 band2 band1 band0 iring itail itaro_bias
+xbias vdd vss en band3 band2 band1 band0 iring itail islow itaro_bias
 xconverter vdd vss en tsel1 tsel0 vctrl vtlo vthi vref itail ifast islow itaro_converter
 xcore vdd vss en iring ifast islow n itaro_ring_core
 xoutbuf vdd vss en test_en n ckout ckdiv2 ckdiv4 ckcnt itaro_outbuf

@@ -37,6 +37,8 @@ CORNERS = {
     "tt_027C_1v80": ("tt", 1.8, 27, "typical"),
     "ss_n40C_1v62": ("ss", 1.62, -40, "high"),
     "ff_085C_1v98": ("ff", 1.98, 85, "low"),
+    "ss_085C_1v62": ("ss", 1.62, 85, "high"),
+    "ff_n40C_1v98": ("ff", 1.98, -40, "low"),
     "ss_n40C_1v98": ("ss", 1.98, -40, "high"),
     "ff_085C_1v62": ("ff", 1.62, 85, "low"),
     # passives against transistors
