@@ -56,7 +56,7 @@ xptat_b1 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 xptat_b2 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptat_b3 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptat_b4 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4.2 uA at tt
+* 8.6 uA at tt, 6.2 at ss -40 C and 11 at ff 85 C
 xptat_res ptat_s vss vss sky130_fd_pr__res_high_po w=0.69 l=21.2
 * While ptat_n sits at zero, the pull-up raises ptat_start and the kick draws on the pmos diode.
 xptat_pull ptat_start en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -66,14 +66,15 @@ xptat_kick ptat_p ptat_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.121
 * supply sense
 * The ring runs faster at a fixed current as the supply rises, so the dac line loses the current
 * of a low-threshold diode and resistor across the supply. The diode sits near its
-* zero-temperature point, so the sense follows the supply and barely the temperature.
+* zero-temperature point, so the sense follows the supply and barely the temperature: 15.6 uA
+* at tt, 9.8 at ss 1.62 V -40 C, 25 at ff 1.98 V -40 C.
 xsupply_diode supply_p supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsupply_res supply_p supply_s vss sky130_fd_pr__res_high_po w=0.69 l=35.3
 xsupply_switch supply_s en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer mirror, 16 units of 1.3 uA into the dac line
-* The dac line carries the threshold current plus the ptat copy less the supply copy. The
-* blend sets the law over corners, and the reference's finger count the scale.
+* buffer mirror, 22 units of 1.3 uA into the dac line
+* The dac line carries the threshold current plus the ptat copy less the supply copy. The three
+* weights were chosen against the ring's own need for 800 MHz over the corners (benches/band_law.py).
 xbuffer1 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer2 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer3 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,10 +91,16 @@ xbuffer13 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=
 xbuffer14 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer15 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer16 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ptat copy, 2.33 times the beta multiplier's diode
-xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=4.66 l=1 ad=1.3514 as=1.3514 pd=9.9 ps=9.9
-* supply copy, 1.6 times the sense diode
-xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.34 l=2 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xbuffer17 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer18 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer19 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer20 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer21 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer22 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ptat copy, 3.2 times the beta multiplier's diode
+xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* supply copy, 2.2 times the sense diode
+xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 * cascode, which holds the buffer drains near 0.25 V at every supply
 xcascode dac_p cascode buffer vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode gate, 2 uA from a copy of the sense device
@@ -117,10 +124,12 @@ xclamp_supply supply_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.121
 
 * dac reference
 * 2.5 um fingers at gm/id = 11.5
-xref1 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
-xref2 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
-xref3 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
-xref4 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=0.5 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xref1 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xref2 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xref3 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xref4 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xref5 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xref6 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * replica of the splitter at its code 8 density, so the fingers see the drain voltage of the units
 xreplica dac_p en_n dac_d vdd sky130_fd_pr__pfet_01v8 w=25.3 l=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 
