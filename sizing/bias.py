@@ -32,7 +32,24 @@ W_RES = 0.69
 UNIT_W = 1.0
 UNIT_L = 0.5
 UNIT_CURRENT = 1.3e-6
+# The dac is sized on the current of 16 units; the blend below delivers about 1.15 times that at tt.
 BUFFER_UNITS = 16
+BLEND_UNITS = 22
+
+# ptat reference and supply sense, and the weights of the blend at the buffer node
+# The weights and the two currents were chosen against the ring's need for 800 MHz over the
+# corners (benches/band_law.py, make band-law).
+PTAT_W = 2.0
+PTAT_L = 1.0
+PTAT_UNITS = 4
+PTAT_PMOS_W = 4.0
+PTAT_PMOS_L = 1.0
+I_PTAT = 9.35e-6
+PTAT_COPY = 3.2
+SUPPLY_W = 0.84
+SUPPLY_L = 2.0
+I_SUPPLY = 15.31e-6
+SUPPLY_COPY = 2.19
 
 # cascode of the buffer
 I_COPY = 2e-6
@@ -191,9 +208,48 @@ def main():
     diode_units = round(I_SENSE / UNIT_CURRENT)
     print(f"reference unit nfet_01v8_lvt w={UNIT_W} l={UNIT_L}  {UNIT_CURRENT * 1e6:.2f} uA, "
           f"vgs = {v_unit:.3f} V, gm/id = {gmid_unit:.1f}; diode {diode_units} units, "
-          f"buffer {BUFFER_UNITS} units ({BUFFER_UNITS * UNIT_CURRENT * 1e6:.1f} uA)")
+          f"buffer {BLEND_UNITS} units ({BLEND_UNITS * UNIT_CURRENT * 1e6:.1f} uA)")
     w_sink = round(i_sink / 2 / density_at_vgs("nfet_01v8_lvt", L_SINK, "n", v_unit), 1)
     print(f"sink nfet_01v8_lvt 2 x w={w_sink} l={L_SINK}  {i_sink * 1e6:.2f} uA at the unit's vgs")
+
+    # ptat reference, a beta multiplier of four units against one, and the supply sense
+    lengths = [10.0, 15.0, 20.0, 25.0, 30.0]
+
+    def ptat(corner, length):
+        body = "vdd vdd 0 {vdd}\nvtop vdd top 0\n"
+        body += mos("xd", "p", "p", "top", "vdd", "pfet_01v8_lvt", PTAT_PMOS_W, PTAT_PMOS_L)
+        body += mos("xm", "n", "p", "top", "vdd", "pfet_01v8_lvt", PTAT_PMOS_W, PTAT_PMOS_L)
+        body += mos("xa", "n", "n", "0", "0", "nfet_01v8", PTAT_W, PTAT_L)
+        body += mos("xb", "p", "n", "s", "0", "nfet_01v8", PTAT_W * PTAT_UNITS, PTAT_L)
+        body += f"xr s 0 0 sky130_fd_pr__res_high_po w={W_RES} l={length}\n"
+        body += ".nodeset v(n)=0.6 v(p)={vdd - 0.8}\n"
+        (current,) = simulate(f"ptat_{length}", corner, body, "op\nlet iptat = i(vtop) / 2", ["iptat"])
+        return float(current[0])
+
+    table = [ptat("tt", length) for length in lengths]
+    l_ptat = round(float(np.exp(interpolate(np.log(I_PTAT), np.log(table), np.log(lengths)))), 1)
+    i_ptat = {c: ptat(c, l_ptat) for c in CORNERS}
+    print(f"ptat reference: nfet_01v8 w={PTAT_W} l={PTAT_L} against {PTAT_UNITS} units, pfet_01v8_lvt "
+          f"mirror w={PTAT_PMOS_W} l={PTAT_PMOS_L}, res_high_po l={l_ptat}; "
+          + ", ".join(f"{c} {i_ptat[c] * 1e6:.2f} uA" for c in CORNERS))
+
+    def supply(corner, length):
+        body = "vdd vdd 0 {vdd}\nvs vdd top 0\n"
+        body += mos("xd", "p", "p", "top", "vdd", "pfet_01v8_lvt", SUPPLY_W, SUPPLY_L)
+        body += f"xr p 0 0 sky130_fd_pr__res_high_po w={W_RES} l={length}\n"
+        (current,) = simulate(f"supply_{length}", corner, body, "op\nlet isupply = i(vs)", ["isupply"])
+        return float(current[0])
+
+    supply_lengths = [20.0, 30.0, 40.0, 50.0]
+    table = [supply("tt", length) for length in supply_lengths]
+    l_supply = round(float(np.exp(interpolate(np.log(I_SUPPLY), np.log(table), np.log(supply_lengths)))), 1)
+    i_supply = {c: supply(c, l_supply) for c in CORNERS}
+    print(f"supply sense: pfet_01v8_lvt diode w={SUPPLY_W} l={SUPPLY_L}, res_high_po l={l_supply}; "
+          + ", ".join(f"{c} {i_supply[c] * 1e6:.2f} uA" for c in CORNERS))
+    w_ptat_copy = round(PTAT_COPY * PTAT_W, 2)
+    w_supply_copy = round(SUPPLY_COPY * SUPPLY_W, 2)
+    print(f"blend at the buffer node: {BLEND_UNITS} units of the threshold reference, ptat copy nfet_01v8 "
+          f"w={w_ptat_copy} l={PTAT_L}, supply copy pfet_01v8_lvt w={w_supply_copy} l={SUPPLY_L}")
 
     # buffer cascode and its gate
     w_copy = round(I_COPY / density_at_vgs("pfet_01v8_lvt", L_COPY, "p", vsg_sense), 2)
@@ -301,6 +357,16 @@ def main():
             sys.exit(f"bias.py: the cut at {corner} does not outrun the pull-up {CUT_MARGIN} times")
     for corner in ("ss", "ff"):
         print(f"buffer current at {corner}: {state[corner]['ibuffer'] / state['tt']['ibuffer']:.3f} of tt")
+    for corner in CORNERS:
+        core = state[corner]["ibuffer"] * BLEND_UNITS / BUFFER_UNITS
+        ptat_part = PTAT_COPY * i_ptat[corner]
+        supply_part = SUPPLY_COPY * i_supply[corner]
+        net = core + ptat_part - supply_part
+        print(f"blend at {corner}: threshold {core * 1e6:.2f} + ptat {ptat_part * 1e6:.2f} - supply "
+              f"{supply_part * 1e6:.2f} = {net * 1e6:.2f} uA, {net / (BUFFER_UNITS * UNIT_CURRENT):.3f} "
+              f"times the dac's design current")
+        if net < 0.15 * (core + ptat_part):
+            sys.exit(f"bias.py: the supply copy takes too much of the blend at {corner}")
 
     def reference(corner):
         text = "vdd vdd 0 {vdd}\n"
