@@ -19,22 +19,22 @@ xband0_n band0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * The vsg of the sense device across the resistor sets the current, which rises in the cold and
 * at the slow corner.
 xheader top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense_res top sense vss sky130_fd_pr__res_high_po w=0.69 l=159.8
+xsense_res top sense vss sky130_fd_pr__res_high_po w=0.69 l=159.4
 xsense drive sense top vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 * body at its source and wide, so the drive node stays 0.15 V above vss at ss 1.62 V
-xfollow follow drive sense sense sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xfollow follow drive sense sense sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58
 * opens the follower from the diode in power-down, where it would leak uA at ff
 xfollow_switch ref_n en follow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* diode, six units of 1.3 uA at gm/id = 18
-xdiode1 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode2 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode3 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode4 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode5 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode6 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode, six units of 1.3 uA at gm/id = 13, long for matching to the buffer
+xdiode1 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode2 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode3 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode4 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode5 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode6 ref_n ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sinks of the sense device, long so that their current barely follows the drive node
-xsink1 drive ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xsink2 drive ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xsink1 drive ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsink2 drive ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * start-up leg
 * While the core sits at zero, start rises, drops the drive node and lifts ref_n. The cut
@@ -48,16 +48,21 @@ xstart_cut start cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 a
 * Beta multiplier in moderate inversion, whose current rises with temperature, to offset the
 * threshold reference's cold rise in the blend.
 xptat_header ptat_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptat_diode ptat_p ptat_p ptat_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptat_mirror ptat_n ptat_p ptat_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptat_a ptat_n ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptat_diode ptat_p ptat_p ptat_top vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1.4 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xptat_mirror ptat_n ptat_p ptat_top vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1.4 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xptat_a ptat_n ptat_n vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * four units of the diode
-xptat_b1 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xptat_b2 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xptat_b3 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xptat_b4 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 8.6 uA at tt, 6.2 at ss -40 C and 11 at ff 85 C
-xptat_res ptat_s vss vss sky130_fd_pr__res_high_po w=0.69 l=21.2
+xptat_b1 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b2 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b3 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b4 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b5 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b6 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b7 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xptat_b8 ptat_p ptat_n ptat_s vss sky130_fd_pr__nfet_01v8 w=2.8 l=1.4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* 7.9 uA at tt, 5.7 at ss -40 C and 11.0 at ff 85 C; eight units so that the ptat voltage
+* dwarfs the pair's offset
+xptat_res ptat_s vss vss sky130_fd_pr__res_high_po w=0.69 l=31.7
 * While ptat_n sits at zero, the pull-up raises ptat_start and the kick draws on the pmos diode.
 xptat_pull ptat_start en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptat_cut ptat_start ptat_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,41 +71,39 @@ xptat_kick ptat_p ptat_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.121
 * supply sense
 * The ring runs faster at a fixed current as the supply rises, so the dac line loses the current
 * of a low-threshold diode and resistor across the supply. The diode sits near its
-* zero-temperature point, so the sense follows the supply and barely the temperature: 15.6 uA
-* at tt, 9.8 at ss 1.62 V -40 C, 25 at ff 1.98 V -40 C.
+* zero-temperature point, so the sense follows the supply and barely the temperature: 14.7 uA
+* at tt, 9.4 at ss 1.62 V and 21.0 at ff 1.98 V.
 xsupply_diode supply_p supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsupply_res supply_p supply_s vss sky130_fd_pr__res_high_po w=0.69 l=35.3
+xsupply_res supply_p supply_s vss sky130_fd_pr__res_high_po w=0.69 l=40
 xsupply_switch supply_s en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer mirror, 22 units of 1.3 uA into the dac line
+* buffer mirror, 20 units of 1.3 uA into the dac line
 * The dac line carries the threshold current plus the ptat copy less the supply copy. The three
 * weights were chosen against the ring's own need for 800 MHz over the corners (benches/band_law.py).
-xbuffer1 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer2 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer3 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer4 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer5 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer6 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer7 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer8 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer9 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer10 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer11 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer12 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer13 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer14 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer15 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer16 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer17 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer18 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer19 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer20 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer21 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer22 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ptat copy, 3.2 times the beta multiplier's diode
-xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-* supply copy, 2.2 times the sense diode
-xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.84 l=2 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xbuffer1 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer2 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer3 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer4 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer5 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer6 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer7 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer8 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer9 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer10 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer11 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer12 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer13 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer14 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer15 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer16 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer17 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer18 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer19 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer20 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ptat copy, 2.91 times the beta multiplier's diode
+xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8.15 l=1.4 ad=2.3635 as=2.3635 pd=16.88 ps=16.88
+* supply copy, 1.98 times the sense diode
+xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.66 l=2 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
 * cascode, which holds the buffer drains near 0.25 V at every supply
 xcascode dac_p cascode buffer vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode gate, 2 uA from a copy of the sense device
@@ -134,39 +137,39 @@ xref6 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 
 xreplica dac_p en_n dac_d vdd sky130_fd_pr__pfet_01v8 w=25.3 l=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 
 * code 0 current, always on, 27 uA at tt
-xbase1 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase2 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase3 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase4 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase5 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase6 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase7 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
-xbase8 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
+xbase1 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase2 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase3 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase4 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase5 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase6 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase7 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+xbase8 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
 
 * band units, unit j is on for code >= j
 * Each unit is widened until its step reaches 8.8% (5.85% for units 7 to 10) at its worst corner.
-xunit1 sum unit1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.41 l=0.5 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
-xunit2 sum unit2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xunit3 sum unit3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.93 l=0.5 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xunit4 sum unit4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.21 l=0.5 ad=0.6409 as=0.6409 pd=5 ps=5
-xunit5 sum unit5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xunit6 sum unit6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.81 l=0.5 ad=0.8149 as=0.8149 pd=6.2 ps=6.2
-xunit7 sum unit7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xunit8 sum unit8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.88 l=0.5 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
-xunit9 sum unit9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.06 l=0.5 ad=0.5974 as=0.5974 pd=4.7 ps=4.7
-xunit10 sum unit10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.5 ad=0.6554 as=0.6554 pd=5.1 ps=5.1
-xunit11a sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.52 l=0.5 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
-xunit11b sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.52 l=0.5 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
-xunit12a sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.78 l=0.5 ad=0.5162 as=0.5162 pd=4.14 ps=4.14
-xunit12b sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.78 l=0.5 ad=0.5162 as=0.5162 pd=4.14 ps=4.14
-xunit13a sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.05 l=0.5 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
-xunit13b sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.05 l=0.5 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
-xunit14a sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.33 l=0.5 ad=0.6757 as=0.6757 pd=5.24 ps=5.24
-xunit14b sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.33 l=0.5 ad=0.6757 as=0.6757 pd=5.24 ps=5.24
-xunit15a sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.5 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
-xunit15b sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.5 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
+xunit1 sum unit1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.39 l=0.5 ad=0.4031 as=0.4031 pd=3.36 ps=3.36
+xunit2 sum unit2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.64 l=0.5 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
+xunit3 sum unit3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.5 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xunit4 sum unit4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.5 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
+xunit5 sum unit5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.47 l=0.5 ad=0.7163 as=0.7163 pd=5.52 ps=5.52
+xunit6 sum unit6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.78 l=0.5 ad=0.8062 as=0.8062 pd=6.14 ps=6.14
+xunit7 sum unit7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xunit8 sum unit8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=0.5 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+xunit9 sum unit9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.5 ad=0.5916 as=0.5916 pd=4.66 ps=4.66
+xunit10 sum unit10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.23 l=0.5 ad=0.6467 as=0.6467 pd=5.04 ps=5.04
+xunit11a sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xunit11b sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xunit12a sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.5 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+xunit12b sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.5 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+xunit13a sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.5 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
+xunit13b sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.5 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
+xunit14a sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xunit14b sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xunit15a sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xunit15b sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
-* splitter, three instances to IRING, two to ITAIL and 0.6 of one to the slow mixer half's floor
+* splitter, three instances to IRING and two to ITAIL
 * The gate sits at vss while running, which holds the unit drains 0.28 V below vdd at ss with no
 * cascode bias line. The length keeps each share within 2% for an output from 0.5 to 1.0 V.
 xring1 iring en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
@@ -174,9 +177,10 @@ xring2 iring en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 
 xring3 iring en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
 xtail1 itail en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
 xtail2 itail en_n sum vdd sky130_fd_pr__pfet_01v8 w=12.16 l=1 ad=3.526 as=3.526 pd=24.9 ps=24.9
-* The fast mixer half outruns a slow half that carries under a third of ITAIL at the fast
-* corner, where f(C) then climbs steeply above C = 0.8, so ISLOW never falls below 0.3 ITAIL.
-xfloor ifloor en_n sum vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.117 as=2.117 pd=15.18 ps=15.18
+* floor of the slow mixer half, a seventh of the supply sense: about 0.3 ITAIL at ff 1.98 V, where
+* the fast half outruns a weak slow half and f(C) climbs steeply above C = 0.8, and 0.05 ITAIL
+* at ss 1.62 V, where the top of f(C) is already flat and the span above VREF is tightest
+xfloor ifloor supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * unit gate tree
 * Each unit gate j = m * 2^k (m odd) joins unit j - 2^k while band bit k is high and unit j + 2^k

@@ -30,26 +30,31 @@ W_FOLLOW_SWITCH = 4.0
 W_COPY_SWITCH = 1.0
 W_RES = 0.69
 UNIT_W = 1.0
-UNIT_L = 0.5
+UNIT_L = 1.5
 UNIT_CURRENT = 1.3e-6
-# The dac is sized on the current of 16 units; the blend below delivers about 1.15 times that at tt.
+# The dac is sized on the current of 16 units of the threshold reference alone, and its units on
+# that reference's spread over corners; the blend delivers close to that current at tt.
 BUFFER_UNITS = 16
-BLEND_UNITS = 22
+BLEND_UNITS = 20
 
 # ptat reference and supply sense, and the weights of the blend at the buffer node
 # The weights and the two currents were chosen against the ring's need for 800 MHz over the
-# corners (benches/band_law.py, make band-law).
-PTAT_W = 2.0
-PTAT_L = 1.0
-PTAT_UNITS = 4
-PTAT_PMOS_W = 4.0
-PTAT_PMOS_L = 1.0
-I_PTAT = 9.35e-6
-PTAT_COPY = 3.2
+# corners (benches/band_law.py, make band-law), and the units sized for a mismatch sigma of
+# about 8% of IRING.
+PTAT_W = 2.8
+PTAT_L = 1.4
+PTAT_UNITS = 8
+PTAT_PMOS_W = 5.6
+PTAT_PMOS_L = 1.4
+I_PTAT = 7.98e-6
+PTAT_COPY = 2.91
 SUPPLY_W = 0.84
 SUPPLY_L = 2.0
-I_SUPPLY = 15.31e-6
-SUPPLY_COPY = 2.19
+I_SUPPLY = 14.68e-6
+SUPPLY_COPY = 1.976
+# floor of the slow mixer half, a copy of the supply sense at a seventh of its W/L
+FLOOR_W = 0.42
+FLOOR_L = 7.0
 
 # cascode of the buffer
 I_COPY = 2e-6
@@ -213,7 +218,7 @@ def main():
     print(f"sink nfet_01v8_lvt 2 x w={w_sink} l={L_SINK}  {i_sink * 1e6:.2f} uA at the unit's vgs")
 
     # ptat reference, a beta multiplier of four units against one, and the supply sense
-    lengths = [10.0, 15.0, 20.0, 25.0, 30.0]
+    lengths = [15.0, 25.0, 35.0, 45.0]
 
     def ptat(corner, length):
         body = "vdd vdd 0 {vdd}\nvtop vdd top 0\n"
@@ -240,7 +245,7 @@ def main():
         (current,) = simulate(f"supply_{length}", corner, body, "op\nlet isupply = i(vs)", ["isupply"])
         return float(current[0])
 
-    supply_lengths = [20.0, 30.0, 40.0, 50.0]
+    supply_lengths = [25.0, 35.0, 45.0, 55.0]
     table = [supply("tt", length) for length in supply_lengths]
     l_supply = round(float(np.exp(interpolate(np.log(I_SUPPLY), np.log(table), np.log(supply_lengths)))), 1)
     i_supply = {c: supply(c, l_supply) for c in CORNERS}
@@ -250,6 +255,9 @@ def main():
     w_supply_copy = round(SUPPLY_COPY * SUPPLY_W, 2)
     print(f"blend at the buffer node: {BLEND_UNITS} units of the threshold reference, ptat copy nfet_01v8 "
           f"w={w_ptat_copy} l={PTAT_L}, supply copy pfet_01v8_lvt w={w_supply_copy} l={SUPPLY_L}")
+    floor_ratio = (FLOOR_W / FLOOR_L) / (SUPPLY_W / SUPPLY_L)
+    print(f"slow half floor pfet_01v8_lvt w={FLOOR_W} l={FLOOR_L}, {floor_ratio:.3f} of the supply sense: "
+          + ", ".join(f"{c} {floor_ratio * i_supply[c] * 1e6:.2f} uA" for c in CORNERS))
 
     # buffer cascode and its gate
     w_copy = round(I_COPY / density_at_vgs("pfet_01v8_lvt", L_COPY, "p", vsg_sense), 2)
