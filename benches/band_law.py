@@ -13,7 +13,7 @@ TARGET_MHZ = 800.0
 IRING_UA = (10.0, 14.0, 20.0, 28.0, 40.0, 56.0, 80.0)
 CMIX = 0.5
 LOCKED = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98", "ss_085C_1v62", "ff_n40C_1v98")
-STOP_NS = 80
+STOP_NS = 100
 
 
 def ring_deck(ratio, floor):
@@ -33,8 +33,8 @@ def ring_deck(ratio, floor):
         if index:
             control += [f"alterparam iring={current}u", "reset"]
         control += [f"tran 10p {STOP_NS}n", f"let a{index} = -1", f"let b{index} = -1",
-                    f"meas tran a{index} when v(ckout)={middle:g} rise=20",
-                    f"meas tran b{index} when v(ckout)={middle:g} rise=40",
+                    f"meas tran a{index} when v(ckout)={middle:g} rise=8",
+                    f"meas tran b{index} when v(ckout)={middle:g} rise=28",
                     f"let f{index} = 20 / (b{index} - a{index}) / 1e6", f'echo "f{index} = $&f{index}"']
     return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
 

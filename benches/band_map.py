@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TARGET_MHZ = 800.0
-CENTRE_STEPS = (7, 8, 9, 10)
+CENTRE_STEPS = (11, 12, 13, 14)
 
 
 def measure(corner, build, jobs, schematic):
@@ -73,7 +73,7 @@ def spread(corners, build):
     if len(views) != 1:
         raise ValueError("the band map tables come from different netlists")
     lines = [f"band map spread over {', '.join(corners)}, VCTRL = VREF, {views.pop()}",
-             "corner                code 0   code 8  code 15  (MHz)  15 over 0  largest step, codes 6 to 10"
+             "corner                code 0   code 8  code 15  (MHz)  15 over 0  largest step, codes 10 to 14"
              " and elsewhere (%)  800 MHz between"]
     for corner, freqs in tables.items():
         steps = {code: 100 * (freqs[code] / freqs[code - 1] - 1) for code in range(1, 16)}

@@ -28,12 +28,11 @@ CORNERS = {
 }
 SIGNOFF = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98", "ss_085C_1v62", "ff_n40C_1v98")
 
-CENTRE_STEPS = (7, 8, 9, 10)
-STEP_CENTRE_MAX = 6.0
+CENTRE_STEPS = (11, 12, 13, 14)
+STEP_CENTRE_MAX = 5.0
 STEP_OUTER_MAX = 9.0
 RANGE_MIN = 3.0
 RATIO_SPREAD_MAX = 2.0
-SUPPLY_MAX = 3.0
 SUPPLY_LEVELS = (1.62, 1.68, 1.74, 1.80, 1.86, 1.92, 1.98)
 COMPLIANCE_MAX = 2.0
 COMPLIANCE_LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
@@ -386,7 +385,7 @@ def main():
         ring_range = table[15][0] / table[0][0]
         tail_range = table[15][1] / table[0][1]
         spread = (max(ratios) / min(ratios) - 1) * 100
-        lines.append(f"largest step, codes 6 to 10: {worst['centre']:.2f} % (limit {STEP_CENTRE_MAX} %)")
+        lines.append(f"largest step, codes 10 to 14: {worst['centre']:.2f} % (limit {STEP_CENTRE_MAX} %)")
         lines.append(f"largest step elsewhere: {worst['outer']:.2f} % (limit {STEP_OUTER_MAX} %)")
         lines.append(f"code 15 over code 0: IRING {ring_range:.3f}, ITAIL {tail_range:.3f} (at least {RANGE_MIN})")
         lines.append(f"IRING/ITAIL spread over the codes: {spread:.2f} % (limit {RATIO_SPREAD_MAX} %)")
@@ -409,14 +408,13 @@ def main():
     lines.append("")
 
     lines.append("IRING at code 8 against the supply, each level held 100 ns after an EN edge at 1.62 V")
-    lines.append("corner          " + "  ".join(f"{level:.2f} V" for level in SUPPLY_LEVELS) + "   change_pct")
+    lines.append("corner          " + "  ".join(f"{level:.2f} V" for level in SUPPLY_LEVELS) + "   1.62 V over 1.98 V")
     for corner, row in supplies.items():
-        change = (max(row) - min(row)) / row[0] * 100
         values = "  ".join(f"{value * 1e6:6.2f}" for value in row)
-        lines.append(f"{corner[:2]}, {CORNERS[corner][2]:>3} C     {values}   {change:.2f}")
-        if change > SUPPLY_MAX:
-            missed.append(f"{corner}: IRING moves {change:.2f} % over the supply range")
-    lines.append(f"(limit {SUPPLY_MAX} %)")
+        lines.append(f"{corner[:2]}, {CORNERS[corner][2]:>3} C     {values}   {row[0] / row[-1]:.3f}")
+        if any(later >= earlier for earlier, later in zip(row, row[1:])):
+            missed.append(f"{corner}: IRING does not fall at every step of the supply")
+    lines.append("(the supply sense takes IRING down as the supply rises, at every step)")
     lines.append("")
 
     lines.append("output compliance at ss, 1.62 V, -40 C: own drain forced from 0.5 to 1.0 V in 0.1 V steps,"

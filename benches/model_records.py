@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from itaro import spice, tester  # noqa: E402
 import model as bench  # noqa: E402
 
-CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98")
+CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98", "ss_085C_1v62", "ff_n40C_1v98")
 LEVELS = [round(0.4 + 0.01 * step, 3) for step in range(101)]
 COUNTS = ROOT / "benches" / "model_counts.sv"
 

@@ -24,15 +24,18 @@ Block diagram
     VTLO  --+-- test mux -- VIN --+                        IFAST, ISLOW
     VTHI  --+      ^ TSEL         converter (VIN - VREF) ---------------+
     VREF  ------------------------+   ^ ITAIL                           v
-    EN ----> bias: threshold ref. ----+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
-             with start-up leg            +------- IRING ----------> (NOR ring)         TSPC /2 ------> CKDIV2
+    EN ----> bias: blended refs. -----+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
+             and supply sense             +------- IRING ----------> (NOR ring)         TSPC /2 ------> CKDIV2
                                                                                         TSPC /2 ------> CKDIV4
     TEST_EN, WIN_LONG, REF_CLK, EN ---> test logic <--- CKCNT (CKDIV4 gated by TEST_EN)
                                           +--> TSEL[1:0], COUNT[11:0], VALID, PHASE
 
-The bias block is a threshold-referenced current source whose current rises at the slow cold
-corner and falls at the fast hot one, against the ring's own speed. Its band DAC scales IRING for
-the ring core and ITAIL for the converter together. The converter is a degenerated native pair
+The bias block blends the current of a threshold reference, which rises in the cold, with that of
+a beta multiplier, which rises with temperature, and takes away the current of a supply sense, so
+that its current follows the ring's own need over process, temperature and supply. Its band DAC
+scales IRING for the ring core and ITAIL for the converter together, and the supply sense also
+gives the slow mixer half a floor current, which keeps the top of the tuning curve shallow at the
+fast corner. The converter is a degenerated native pair
 that turns VIN - VREF into the mixing ratio C = IFAST / (IFAST + ISLOW), with a floor current on
 each side. The output buffer taps the ring with one small inverter and divides by two and by four
 in TSPC stages. The test logic counts CKCNT over a window of REF_CLK cycles.

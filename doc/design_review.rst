@@ -6,7 +6,8 @@ run that covers each. Findings R1 to R9 and M1 to M6 come from that review. Find
 came later from a second reading of the plan, and D1 to D3 from the first simulations of the
 blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
 single blocks at one corner (schematic figures). L1 to L7 come from a reading of the test logic's
-RTL and its views and from a trial run of the stock flow. Every covering run exists.
+RTL and its views and from a trial run of the stock flow. P1 and P2 come from runs of the whole
+macro at the corners of the locked limits and at the crossings. Every covering run exists.
 
 .. list-table::
    :header-rows: 1
@@ -308,4 +309,18 @@ RTL and its views and from a trial run of the stock flow. Every covering run exi
        short, gated pulse after TEST_EN rises reaches only the reset synchroniser and flops still
        held in reset, because WIN_LONG is sampled one edge after release.
      - powerdown with REF_CLK at 100 MHz, logic_bench (a 0.3 ns first pulse)
+     - yes
+   * - P1
+     - ff, 1.98 V, -40 C: code 0 gives 894.8 MHz, so no code places 800 MHz.
+     - serious
+     - A blend of threshold and ptat currents less a supply sense, and a floor on the slow
+       mixer half from that sense.
+     - function, tuning and kvco at five corners, band law
+     - yes
+   * - P2
+     - ff, 1.98 V, 85 C, high resistors: IRING at code 8 is 0.57 uA and no code oscillates.
+     - serious
+     - The supply copy holds at most four fifths of the other two currents at every corner and
+       crossing; the blend and the dac's fine steps were refitted.
+     - function_rhigh, crossings, bias sizing
      - yes

@@ -77,9 +77,12 @@ xsupply_diode supply_p supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 a
 xsupply_res supply_p supply_s vss sky130_fd_pr__res_high_po w=0.69 l=40
 xsupply_switch supply_s en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer mirror, 20 units of 1.3 uA into the dac line
+* buffer mirror, 11 units of 1.3 uA into the dac line
 * The dac line carries the threshold current plus the ptat copy less the supply copy. The three
-* weights were chosen against the ring's own need for 800 MHz over the corners (benches/band_law.py).
+* weights were chosen against the ring's own need for 800 MHz over the corners (benches/band_law.py),
+* with the supply copy held to at most four fifths of the other two at every corner and crossing:
+* it follows the resistor corner less than they do, so a larger share would vanish the line at
+* fast transistors against high resistors.
 xbuffer1 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer2 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer3 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,19 +94,10 @@ xbuffer8 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0
 xbuffer9 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer10 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer11 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer12 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer13 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer14 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer15 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer16 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer17 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer18 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer19 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer20 buffer ref_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ptat copy, 2.91 times the beta multiplier's diode
-xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8.15 l=1.4 ad=2.3635 as=2.3635 pd=16.88 ps=16.88
-* supply copy, 1.98 times the sense diode
-xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.66 l=2 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+* ptat copy, 3.03 times the beta multiplier's diode
+xptat_copy buffer ptat_n vss vss sky130_fd_pr__nfet_01v8 w=8.49 l=1.4 ad=2.462 as=2.462 pd=17.56 ps=17.56
+* supply copy, 1.15 times the sense diode
+xsupply_copy buffer supply_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.97 l=2 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
 * cascode, which holds the buffer drains near 0.25 V at every supply
 xcascode dac_p cascode buffer vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode gate, 2 uA from a copy of the sense device
@@ -136,38 +130,36 @@ xref6 dac_d dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 
 * replica of the splitter at its code 8 density, so the fingers see the drain voltage of the units
 xreplica dac_p en_n dac_d vdd sky130_fd_pr__pfet_01v8 w=25.3 l=1 ad=7.337 as=7.337 pd=51.18 ps=51.18
 
-* code 0 current, always on, 27 uA at tt
-xbase1 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase2 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase3 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase4 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase5 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase6 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase7 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-xbase8 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.54 l=0.5 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+* code 0 current, always on, 25.6 uA at tt
+xbase1 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase2 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase3 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase4 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase5 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase6 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase7 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+xbase8 sum dac_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.5 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
 
 * band units, unit j is on for code >= j
-* Each unit is widened until its step reaches 8.8% (5.85% for units 7 to 10) at its worst corner.
-xunit1 sum unit1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.39 l=0.5 ad=0.4031 as=0.4031 pd=3.36 ps=3.36
-xunit2 sum unit2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.64 l=0.5 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
-xunit3 sum unit3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.5 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xunit4 sum unit4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.5 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
-xunit5 sum unit5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.47 l=0.5 ad=0.7163 as=0.7163 pd=5.52 ps=5.52
-xunit6 sum unit6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.78 l=0.5 ad=0.8062 as=0.8062 pd=6.14 ps=6.14
-xunit7 sum unit7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xunit8 sum unit8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=0.5 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-xunit9 sum unit9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.04 l=0.5 ad=0.5916 as=0.5916 pd=4.66 ps=4.66
-xunit10 sum unit10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.23 l=0.5 ad=0.6467 as=0.6467 pd=5.04 ps=5.04
-xunit11a sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit11b sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xunit12a sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.5 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-xunit12b sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.5 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-xunit13a sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.5 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
-xunit13b sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.5 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
-xunit14a sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
-xunit14b sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
-xunit15a sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xunit15b sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* Each unit is widened until its step reaches 8.8% at its worst corner, and 4.6% for units 11 to 14,
+* where ss cold lands with the least span above VREF.
+xunit1 sum unit1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.23 l=0.5 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xunit2 sum unit2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.48 l=0.5 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xunit3 sum unit3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.74 l=0.5 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+xunit4 sum unit4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.01 l=0.5 ad=0.5829 as=0.5829 pd=4.6 ps=4.6
+xunit5 sum unit5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
+xunit6 sum unit6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.57 l=0.5 ad=0.7453 as=0.7453 pd=5.72 ps=5.72
+xunit7 sum unit7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.89 l=0.5 ad=0.8381 as=0.8381 pd=6.36 ps=6.36
+xunit8 sum unit8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.5 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+xunit9 sum unit9 vdd vdd sky130_fd_pr__pfet_01v8 w=3.67 l=0.5 ad=1.064 as=1.064 pd=7.92 ps=7.92
+xunit10a sum unit10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.41 l=0.5 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
+xunit10b sum unit10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.41 l=0.5 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
+xunit11 sum unit11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.81 l=0.5 ad=0.5249 as=0.5249 pd=4.2 ps=4.2
+xunit12 sum unit12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.5 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+xunit13 sum unit13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xunit14 sum unit14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xunit15a sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xunit15b sum unit15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * splitter, three instances to IRING and two to ITAIL
 * The gate sits at vss while running, which holds the unit drains 0.28 V below vdd at ss with no

@@ -1,7 +1,7 @@
 .PHONY: band-map ring-fc
 
-BAND_MAP_CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_085C_1v98 ss_n40C_1v98 ff_085C_1v62 \
-  ss_n40C_1v62_rlow ff_085C_1v98_rhigh
+BAND_MAP_CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_085C_1v98 ss_085C_1v62 ff_n40C_1v98 ss_n40C_1v98 \
+  ss_085C_1v98 ff_085C_1v62 ff_n40C_1v62 ss_n40C_1v62_rlow ff_085C_1v98_rhigh
 
 band-map: logic-cosim layout
 	$(SIGNOFF) extract signoff/ring_core.toml itaro_ring_core
@@ -32,6 +32,10 @@ crossings: logic layout
 	  --out $(BUILD)/crossings/ss_n40C_1v98
 	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ff_085C_1v98 --at vdd=1.62 \
 	  --out $(BUILD)/crossings/ff_085C_1v62
+	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ss_085C_1v62 --at vdd=1.98 \
+	  --out $(BUILD)/crossings/ss_085C_1v98
+	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ff_n40C_1v98 --at vdd=1.62 \
+	  --out $(BUILD)/crossings/ff_n40C_1v62
 	$(SIGNOFF) sim signoff/ring_core.toml ring_core_fc --corner ss_n40C_1v62,ff_085C_1v98 \
 	  --at vdd=1.62,1.98 --out $(BUILD)/crossings/ring_core
 	PYTHONPATH=. $(PYTHON) benches/crossings.py --build $(BUILD)

@@ -1,5 +1,5 @@
 # model records outside CI: tuning curves in 10 mV steps at every code, and the 1024-cycle count
-# sequence through the tester procedure, at the three sign-off corners
+# sequence through the tester procedure, at the five sign-off corners
 .PHONY: model-records
 
 model-records: logic layout

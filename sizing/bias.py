@@ -15,6 +15,13 @@ CORNERS = {
     "ss": ("ss", "high", "high", -40, 1.62),
     "ff": ("ff", "low", "low", 85, 1.98),
 }
+# crossings of the transistor and passive corners, where the blend must still leave a current
+CROSSINGS = {
+    "ss_rlow": ("ss", "low", "low", -40, 1.62),
+    "ff_rhigh": ("ff", "high", "high", 85, 1.98),
+    "ff_rhigh_cold": ("ff", "high", "high", -40, 1.98),
+}
+BLEND_FLOOR = 0.2
 
 # reference core
 I_SENSE = 8e-6
@@ -35,7 +42,7 @@ UNIT_CURRENT = 1.3e-6
 # The dac is sized on the current of 16 units of the threshold reference alone, and its units on
 # that reference's spread over corners; the blend delivers close to that current at tt.
 BUFFER_UNITS = 16
-BLEND_UNITS = 20
+BLEND_UNITS = 11
 
 # ptat reference and supply sense, and the weights of the blend at the buffer node
 # The weights and the two currents were chosen against the ring's need for 800 MHz over the
@@ -47,11 +54,11 @@ PTAT_UNITS = 8
 PTAT_PMOS_W = 5.6
 PTAT_PMOS_L = 1.4
 I_PTAT = 7.98e-6
-PTAT_COPY = 2.91
+PTAT_COPY = 3.032
 SUPPLY_W = 0.84
 SUPPLY_L = 2.0
 I_SUPPLY = 14.68e-6
-SUPPLY_COPY = 1.976
+SUPPLY_COPY = 1.155
 # floor of the slow mixer half, a copy of the supply sense at a seventh of its W/L
 FLOOR_W = 0.42
 FLOOR_L = 7.0
@@ -77,26 +84,26 @@ CUT_MARGIN = 3.0
 GMID_DAC = 11.5
 L_DAC = 0.5
 W_FINGER = 2.5
-W_FINGER_MIN = 1.3
-W_FINGER_MAX = 3.4
+W_FINGER_MIN = 1.15
+W_FINGER_MAX = 3.8
 GMID_SPLIT = 11.0
 L_SPLIT = 1.0
 SPLIT_INSTANCES = 5
 IRING_CODE8 = 30e-6
 ITAIL_CODE8 = 20e-6
 STEP_OUTER = 0.088
-STEP_CENTRE = 0.0585
+STEP_CENTRE = 0.046
 RANGE_MIN = 3.0
-CENTRE_STEPS = (7, 8, 9, 10)
+CENTRE_STEPS = (11, 12, 13, 14)
 
 
 def corner_header(corner):
-    process, _, rescap, temp, vdd = CORNERS[corner]
+    process, _, rescap, temp, vdd = {**CORNERS, **CROSSINGS}[corner]
     return model_header(process, rescap, temp, vdd, corner)
 
 
 def vdd_of(corner):
-    return CORNERS[corner][4]
+    return {**CORNERS, **CROSSINGS}[corner][4]
 
 
 def mos(name, d, g, s, b, model, w, l):
@@ -365,15 +372,22 @@ def main():
             sys.exit(f"bias.py: the cut at {corner} does not outrun the pull-up {CUT_MARGIN} times")
     for corner in ("ss", "ff"):
         print(f"buffer current at {corner}: {state[corner]['ibuffer'] / state['tt']['ibuffer']:.3f} of tt")
-    for corner in CORNERS:
+    # The supply copy is a difference term: where it nears the sum of the other two, the resistor
+    # corner, which it follows less than they do, would take the rest, so each corner and crossing
+    # keeps a fifth of the sum.
+    for corner in CROSSINGS:
+        i_ptat[corner] = ptat(corner, l_ptat)
+        i_supply[corner] = supply(corner, l_supply)
+        state[corner] = run_core(corner, l_res, w_follow)
+    for corner in list(CORNERS) + list(CROSSINGS):
         core = state[corner]["ibuffer"] * BLEND_UNITS / BUFFER_UNITS
         ptat_part = PTAT_COPY * i_ptat[corner]
         supply_part = SUPPLY_COPY * i_supply[corner]
         net = core + ptat_part - supply_part
         print(f"blend at {corner}: threshold {core * 1e6:.2f} + ptat {ptat_part * 1e6:.2f} - supply "
               f"{supply_part * 1e6:.2f} = {net * 1e6:.2f} uA, {net / (BUFFER_UNITS * UNIT_CURRENT):.3f} "
-              f"times the dac's design current")
-        if net < 0.15 * (core + ptat_part):
+              f"times the dac's design current, {net / (core + ptat_part):.2f} of the sum")
+        if net < BLEND_FLOOR * (core + ptat_part):
             sys.exit(f"bias.py: the supply copy takes too much of the blend at {corner}")
 
     def reference(corner):

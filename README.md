@@ -12,8 +12,8 @@ off, and counts its own frequency against a 100 MHz reference for a production t
  VTLO  --+-- test mux -- VIN --+                        IFAST, ISLOW
  VTHI  --+      ^ TSEL         converter (VIN - VREF) ---------------+
  VREF  ------------------------+   ^ ITAIL                           v
- EN ----> bias: threshold ref. ----+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
-          with start-up leg            +------- IRING ----------> (NOR ring)         TSPC /2 ------> CKDIV2
+ EN ----> bias: blended refs. -----+-- band DAC <-- BAND[3:0] --> ring core -- N --> output buffer --> CKOUT
+          and supply sense             +------- IRING ----------> (NOR ring)         TSPC /2 ------> CKDIV2
                                                                                      TSPC /2 ------> CKDIV4
  TEST_EN, WIN_LONG, REF_CLK, EN ---> test logic <--- CKCNT (CKDIV4 gated by TEST_EN)
                                        +--> TSEL[1:0], COUNT[11:0], VALID, PHASE
