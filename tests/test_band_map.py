@@ -63,9 +63,9 @@ def test_spread_takes_the_largest_ratio_in_either_order(tmp_path, order):
     fast = next(line for line in lines if line.startswith("fast")).split()
     slow = next(line for line in lines if line.startswith("slow")).split()
 
-    # fast: 5.00% from code 6 to 7, 7.14% from code 0 to 1; slow: 3.23% and 4.00%
-    assert fast[1:7] + fast[-4:] == ["700.0", "1100.0", "1450.0", "2.071", "5.00", "7.14", "codes", "1", "and", "2"]
-    assert slow[1:7] == ["500.0", "660.0", "800.0", "1.600", "3.23", "4.00"]
+    # fast: 4.17% from code 10 to 11, 7.14% from code 0 to 1; slow: 2.86% and 4.00%
+    assert fast[1:7] + fast[-4:] == ["700.0", "1100.0", "1450.0", "2.071", "4.17", "7.14", "codes", "1", "and", "2"]
+    assert slow[1:7] == ["500.0", "660.0", "800.0", "1.600", "2.86", "4.00"]
     assert " ".join(slow[-4:]) == "codes 14 and 15"
 
 
