@@ -428,9 +428,11 @@ Band map
 --------
 
 The band map is the CKOUT frequency of the whole VCO at VCTRL = VREF for each of the 16 codes. The
-bias block sets the fixed-code spread over the corners through the spread of its own current,
-which is 1.19 times typical at ss, -40 C and 0.76 times at ff, 85 C (see Band DAC), against the
-ring's own speed at a fixed current.
+bias block sets the fixed-code spread over the corners through the spread of its own current
+(see Band DAC), against the ring's own speed at a fixed current. Every band map below was made
+on the threshold-referenced bias that came before the blend, and none has been made on the
+present bias; the band search of the function bench in run S10 measures two or three codes at
+each corner (Results).
 
 Run ``make band-map BUILD=build/bias`` and then ``make band-spread BUILD=build/bias`` on
 2026-12-25 in a checkout of commit 5b79d71, from the schematic, at the three sign-off corners and
@@ -589,23 +591,39 @@ later use of the low codes.
 Band DAC
 --------
 
-The bias block is a threshold-referenced current source. A low-threshold pmos (pfet_01v8_lvt at
-0.6 uA/um) holds its source-gate voltage across a res_high_po of about 76 kOhm, and a
-low-threshold follower closes the loop around it, so the resistor carries 8 uA at typical. The
-vsg of that device moves further with process and temperature than the resistor does, so the
-reference runs 1.19 times its typical current at ss and -40 C and 0.76 times at ff and 85 C, where
-the ring is slower and faster at a fixed current. Sixteen units of the core's nmos diode carry
-about 20 uA into the DAC reference under a cascode, whose gate comes from a small copy of the sense
-device, and the DAC reference fingers see the drain voltage of the band units through a replica of
-the splitter. IRING therefore moves about 2% at most over the supply range. The band units, their
-gate tree and the splitter keep their law: IRING and ITAIL move together with BAND[3:0] at a
-ratio of 1.5. The overall scale is the buffer's unit count, which IRING and ITAIL follow together.
+The bias block forms its DAC line from three references at a buffer node under a cascode
+(figures from ``make sizing``, the sizing script's own runs of each part, tt, ss at 1.62 V and
+-40 C with high resistors, ff at 1.98 V and 85 C with low resistors). A low-threshold pmos
+(pfet_01v8_lvt at 0.6 uA/um) holds its source-gate voltage across a res_high_po of about 76 kOhm,
+and a low-threshold follower closes the loop around it, so the resistor carries 8 uA at typical.
+This threshold current rises in the cold and at the slow corner; eleven units of the core's nmos
+diode carry 13.8 uA of it into the buffer node at typical. A beta multiplier of eight nfet_01v8
+units against one, in moderate inversion over a res_high_po, gives 7.9 uA at typical, 5.7 at ss
+and 11.0 at ff, rising with temperature; its copy of 3.03 times adds 24.1 uA at typical. A
+low-threshold pmos diode over a 40 um res_high_po across the supply carries 14.7 uA at typical,
+9.4 at ss and 21.0 at ff, and its copy of 1.15 times takes 17.0 uA away, so the line falls as the
+supply rises, against the ring, which runs faster at a fixed current at a higher supply. The net
+is 20.9 uA at typical, 22.6 at ss and 19.7 at ff. The supply copy is held to at most four fifths
+of the other two at those corners and at three crossings (ss, 1.62 V, -40 C with low resistors,
+ff, 1.98 V, 85 C and -40 C with high resistors), where the net is 35.4, 8.2 and 6.1 uA: the
+supply sense follows the resistor corner less than the other two do, and a larger share would
+leave nothing at fast transistors against high resistors. A seventh-size copy of the supply
+diode gives the slow mixer half its floor, 2.1 uA at typical, 1.35 at ss and 3.0 at ff. The DAC
+reference fingers see the drain voltage of the band units through a replica of the splitter. The
+band units, their gate tree and the splitter keep their law: IRING and ITAIL move together with
+BAND[3:0] at a ratio of 1.5, in steps of 8.8% except 4.6% at codes 11 to 14, where ss at -40 C
+lands with the least span above VREF.
 
 After the EN edge a weak pull-up raises the start node, which drops the drive node of the core and
 lifts its nmos line. The cut of the start node follows the cascode gate, which rises only once
 the sense device conducts. With EN low a header opens the core from VDD, switches open the two
 low-threshold devices that would otherwise leak, and every gate is clamped to the rail that turns
 its devices off.
+
+The runs below were made on the threshold-referenced bias that came before the blend (commit
+c6bdfc4), and have not been repeated on the present bias; its start-up figures at the five
+sign-off corners are those of run S10 (Results), and its crossings those of the crossings run of
+the refitted bias (Results).
 
 Run ``make bias-dac BUILD=build/bias`` on 2026-12-25 at commit c6bdfc4, from the schematic: IRING
 and ITAIL of the bias block alone into the inputs that they feed (the ring core's W = 4.6 um

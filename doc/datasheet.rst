@@ -119,72 +119,89 @@ Operating conditions
    * - CKDIV2, CKDIV4 load
      - sky130_fd_sc_hd__inv_2 and 10 fF
 
-The characterisation corners are typical (tt, 1.80 V, 27 C), slow (ss, 1.62 V, -40 C, high
-resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch
-figures are the worst of eight fixed-seed samples at typical, each with its own band code.
+The characterisation corners are typical (tt, 1.80 V, 27 C), slow and cold (ss, 1.62 V, -40 C,
+high resistors and capacitors), fast and hot (ff, 1.98 V, 85 C, low resistors and capacitors),
+and the two ends of the band: slow and hot (ss, 1.62 V, 85 C, high resistors and capacitors) and
+fast and cold (ff, 1.98 V, -40 C, low resistors and capacitors). Mismatch figures are the worst of
+eight fixed-seed samples at typical, each with its own band code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run S9, the CI run of 2026-12-26 at commit 4ae7539
+Every figure in this table comes from run S10, the CI run of 2026-12-27 at commit add7d92
 (see Results). The source is *extracted* for the transistor rows, *model* for the model rows,
-*RTL* for the logic benches in Icarus and *routed* for the flow's own timing.
+*RTL* for the logic benches in Icarus and *routed* for the flow's own timing. The columns are tt,
+1.80 V, 27 C; ss, 1.62 V, -40 C; ff, 1.98 V, 85 C; ss, 1.62 V, 85 C; and ff, 1.98 V, -40 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 10 10 10 12 12 6
+   :widths: 24 12 8 8 8 8 8 10 8 6
 
    * - parameter
      - limit
      - tt
-     - ss
-     - ff
+     - ss cold
+     - ff hot
+     - ss hot
+     - ff cold
      - mismatch, worst of 8
      - unit
      - source
    * - CKOUT at VCTRL = VREF, best band code
      - 760 to 840 (776 to 824 at tt)
-     - 799.0 (code 5)
-     - 809.3 (code 12)
-     - 787.9 (code 7)
+     - 796.9 (code 5)
+     - 797.2 (code 13)
+     - 794.3 (code 4)
+     - 797.8 (code 10)
+     - 807.6 (code 3)
      -
      - MHz
      - extracted
    * - CKDIV4 at VCTRL = VREF, best band code
      - 190 to 210 (194 to 206 at tt)
-     - 199.75
-     - 202.32
-     - 196.99
+     - 199.14
+     - 199.27
+     - 198.71
+     - 199.42
+     - 201.74
      -
      - MHz
      - extracted
    * - lowest CKOUT, VCTRL 0.4 to 1.4 V
      - at most 776
-     - 724.1
-     - 755.8
-     - 699.2
-     - 743.1
+     - 722.3
+     - 744.5
+     - 698.9
+     - 748.4
+     - 696.2
+     - 736.4
      - MHz
      - extracted
    * - highest CKOUT, VCTRL 0.4 to 1.4 V
      - at least 824
-     - 873.6
-     - 842.9
-     - 898.3
-     - 847.2
+     - 864.6
+     - 829.8
+     - 893.6
+     - 827.5
+     - 924.5
+     - 841.5
      - MHz
      - extracted
    * - largest Kvco in 50 mV steps
      - at most 400
-     - 169.7
-     - 132.9
-     - 295.1
-     - 217.6
+     - 166.5
+     - 132.8
+     - 229.5
+     - 113.9
+     - 290.0
+     - 202.9
      - MHz/V
      - extracted
    * - NOR ring span over plain mixer ring span
      - at most 0.6
-     - 0.3703
+     - 0.3948
+     -
+     -
      -
      -
      -
@@ -192,17 +209,21 @@ Every figure in this table comes from run S9, the CI run of 2026-12-26 at commit
      - extracted
    * - start-up, EN edge to every period within 2%
      - at most 100
-     - 46.6
-     - 46.9
-     - 51.4
+     - 46.8
+     - 50.3
+     - 50.3
+     - 55.7
+     - 45.7
      -
      - ns
      - extracted
    * - bias start-up, EN edge to reference within 2%
      - at most 50
-     - 25.5
-     - 28.9
-     - 30.2
+     - 24.4
+     - 31.1
+     - 29.8
+     - 46.2
+     - 31.0
      -
      - ns
      - schematic
@@ -211,12 +232,16 @@ Every figure in this table comes from run S9, the CI run of 2026-12-26 at commit
      - 100
      - 100
      - 100
+     - 100
+     - 100
      -
      - %
      - schematic
    * - supply current, running, test logic idle
      - at most 1.2
-     - 0.542
+     - 0.598
+     -
+     -
      -
      -
      -
@@ -226,39 +251,49 @@ Every figure in this table comes from run S9, the CI run of 2026-12-26 at commit
      - at most 1
      -
      -
-     - 0.072
+     - 0.074
+     -
+     -
      -
      - uA
      - extracted, routed logic
    * - 32-cycle count against the waveform's frequency
      - at most 1
-     - 0.107
-     - 0.536
-     - 0.115
+     - 0.785
+     - 0.561
+     - 0.477
+     - 0.873
+     - 0.296
      -
      - counts
      - extracted, RTL
    * - phase noise at 1 MHz offset, an estimate from .noise
      - at most -85 (stretch)
-     - -72.7
-     - -73.5
-     - -70.5
+     - -70.0
+     - -70.7
+     - -67.8
+     - -72.2
+     - -68.0
      -
      - dBc/Hz
      - extracted
    * - model against the transistors, f at VREF, best code
      - at most 3
-     - 0.537
-     - 0.441
-     - 0.907
+     - 0.512
+     - 0.443
+     - 0.653
+     - 0.309
+     - 0.582
      -
      - %
      - model
    * - model's largest Kvco in 50 mV steps
      - at most 400
-     - 174.3
-     - 139.8
-     - 310.8
+     - 166.3
+     - 137.6
+     - 207.5
+     - 117.4
+     - 266.0
      -
      - MHz/V
      - model
@@ -272,27 +307,28 @@ code.
 
 The model composes the converter's C(VIN - VREF) with the ring core's f(C) at the band code's
 IRING and ITAIL, each table taken from a block run at the same corner. Its start-up delay, the
-bias start-up time plus the ring core's own start on ideal bench currents, reads 35.4 ns at tt,
-42.8 ns at ss and 41.9 ns at ff, shorter than the transistor figures above, because the model
-leaves out the converter's wake. The model gives CKOUT a 50% duty cycle and switches VIN at once
+bias start-up time plus the ring core's own start on ideal bench currents, reads 34.3 ns at tt,
+45.2 ns at ss, -40 C, 42.7 ns at ff, 85 C, 59.0 ns at ss, 85 C and 43.7 ns at ff, -40 C in run
+S10, shorter than the transistor figures above, because the model leaves out the converter's
+wake. The model gives CKOUT a 50% duty cycle and switches VIN at once
 when TSEL moves.
 
 Band selection at wake
 ----------------------
 
-The best band code is the code whose CKOUT frequency at VCTRL = VREF lies nearest 800 MHz. The
-band map below gives that frequency for each code at the three corners (``make band-map`` at
-commit 175a378, whose analog circuits are those of run S9). On either side of the code in use, adjacent
-codes differ by 3.1 to 4.9%, so the best code lands within 2.5% of 800 MHz. With that code, run
-S9 leaves at least 53.5 MHz of tuning below f(VREF) and 33.6 MHz above it at every corner (both
-at ss, where f(VREF) is 809.3 MHz).
-
-.. image:: band_map.png
+The best band code is the code whose CKOUT frequency at VCTRL = VREF lies nearest 800 MHz. In run
+S10 it is code 5 at tt (796.9 MHz), 13 at ss, 1.62 V, -40 C (797.2 MHz), 4 at ff, 1.98 V, 85 C
+(794.3 MHz), 10 at ss, 1.62 V, 85 C (797.8 MHz) and 3 at ff, 1.98 V, -40 C (807.6 MHz), from the
+function bench's band search on the extracted ring core. Adjacent codes differ by 8.8% in current,
+and by 4.6% at codes 11 to 14, where ss at -40 C lands with the least tuning above f(VREF); the
+neighbouring codes that the search measured lie 1.8% (ss, -40 C, code 12) to 6.5% (ff, 85 C,
+code 5) away in frequency. With the best code, run S10 leaves at least 48.1 MHz of tuning below
+f(VREF) and 31.1 MHz above it at every corner (both at ss, 85 C, where f(VREF) is 796.4 MHz). The
+band map of the present bias over all sixteen codes has not been run.
 
 The macro holds no band state. At each wake the PLL applies the code of its last lock, or
 searches from the nominal code 8 in a few steps if the supply or temperature has moved, because
-one code covers only about 4% of frequency. The band map spans 426.6 to 1150.6 MHz at ff, 500.3
-to 879.1 MHz at ss and 664.4 to 1116.5 MHz at tt. The code must be static while the loop is locked and
+one code covers only about 4 to 7% of frequency. The code must be static while the loop is locked and
 during a count. A code change moves the frequency within one settling of the bias lines, as
 BAND[3:0] switches DAC units and not the reference.
 
@@ -376,9 +412,9 @@ VALID follows until TEST_EN falls, and a CKCNT below about 10 MHz can raise VALI
 short window. Both lie far below any frequency that the ring gives. The test logic holds 37 flip-flops and is timed for CKCNT at 2.5 ns at the fast corner
 and 4.0 ns at the slow one.
 
-In run S9 the 32-cycle counts of the whole circuit (extracted ring core, logic in Icarus) were 58
-and 70 at tt, 61 and 67 at ss and 56 and 72 at ff, within 0.536 counts of the frequencies
-measured from the CKOUT waveform. The logic's bench around the model (logic_bench) compares 63
+In run S10 the 32-cycle counts of the whole circuit (extracted ring core, logic in Icarus) were
+57 and 69 at tt, 59 and 66 at ss at both temperatures, 56 and 72 at ff, 85 C and 56 and 74 at
+ff, -40 C, within 0.873 counts of the frequencies measured from the CKOUT waveform. The logic's bench around the model (logic_bench) compares 63
 windows exactly, with CKCNT from 25 to 851 MHz in both window lengths, a dead CKCNT, a stopped
 REF_CLK and EN, TEST_EN and WIN_LONG moving mid-test, with no failure, and the reset run in
 Icarus (logic_reset) finds no unknown output. The routed logic meets timing with 0.414 ns of
@@ -403,7 +439,9 @@ count, gives the windows out of the order VTLO then VTHI, or holds a saturated o
 
 The procedure was run on the model's 1024-cycle count sequence at each corner (``make
 model-records`` on 2026-12-26 at commit 0b91e18 for tt and ff and c4eabed for ss, which differ
-only in how runs outside signoff write their model header; model figures, with the model's
+only in how runs outside signoff write their model header, both with the bias before its refit,
+whose band codes were 5 at tt, 12 at ss and 7 at ff; the records have not been remade on the
+present bias; model figures, with the model's
 tables taken from the extracted ring core and the schematic bias and converter). The tester's figures agree with the
 model's own frequencies at 0.4 and 1.4 V within 0.31 MHz, inside the quantisation error.
 
@@ -450,12 +488,12 @@ With EN low, every bias gate is switched to the rail that turns its device off, 
 translation branch of the ring core is opened, the dividers' dynamic nodes are cleared, and
 REF_CLK is stopped at the test logic's input gate. No node is left floating.
 
-In run S9 the macro draws 0.072 uA from VDD at ff, 1.98 V, 85 C with EN and TEST_EN low and
-REF_CLK running at 100 MHz, the routed test logic included. With REF_CLK held low it draws
-0.080 uA, and the routed logic alone draws 27.2 nA with REF_CLK running and 35.0 nA with it held
-low, against its budget of 500 nA (``signoff sim`` of the power-down bench, and an ngspice run
-of the routed logic alone at the same corner, both on 2026-12-26 with the logic of commit
-4ae7539). These leakage figures come from the kit's transistor models; the kit's Liberty leakage
+In run S10 the macro draws 0.074 uA from VDD at ff, 1.98 V, 85 C with EN and TEST_EN low and
+REF_CLK running at 100 MHz, the routed test logic included. With the bias of run S9, REF_CLK
+held low gave 0.080 uA, and the routed logic alone draws 27.2 nA with REF_CLK running and 35.0 nA
+with it held low, against its budget of 500 nA (``signoff sim`` of the power-down bench, and an
+ngspice run of the routed logic alone at the same corner, both on 2026-12-26 with the logic of
+commit 4ae7539; the held-low case has not been run on the present bias). These leakage figures come from the kit's transistor models; the kit's Liberty leakage
 is about 30 times higher and is not used. The REF_CLK pin's own
 input capacitance, about 0.9 uA at 100 MHz, is charged by the driver outside the macro.
 
@@ -492,7 +530,7 @@ The macro's outline and pin placement are not drawn yet, so no total area is giv
 Not met
 -------
 
-Every row of the specification is met in run S9 except the stretch row on phase noise. The
+Every row of the specification is met in run S10 except the stretch row on phase noise. The
 points below stand in the project's pending list with their reasons.
 
 
@@ -503,27 +541,42 @@ points below stand in the project's pending list with their reasons.
      - figure
      - reason
    * - phase noise at 1 MHz offset (stretch)
-     - -70.5 dBc/Hz at ff, -73.5 at best, against -85
+     - -67.8 dBc/Hz at ff, 1.98 V, 85 C, -72.2 at best, against -85
      - an estimate from .noise of the delay cells and the bias chain; a current-starved ring
-       of this power does not reach the stretch figure
+       of this power does not reach the stretch figure, and the bias's ptat reference adds to
+       the chain's noise
    * - band step at ff, low codes
-     - up to 11.8% (ff, 1.98 V) and 13.2% (ff, high resistors) at codes 0 to 6, against the
-       plan's 9%
-     - the fast ring's frequency grows faster than its current there; the codes in use at ff
-       have steps of 7.65% at most
+     - up to 11.8% (ff, 1.98 V) and 13.2% (ff, high resistors) at codes 0 to 6 on the bias
+       before its refit, against the plan's 9%
+     - the band map of the present bias has not been run; the codes in use at ff (3 and 4) step
+       by 5.4% and 6.5% in frequency in run S10's band search
+   * - band step in the fine codes
+     - 8.8% in current at codes 6 to 10, against the plan's 6% there
+     - the fine steps (4.6%) now sit at codes 11 to 14, where ss, -40 C lands with the least
+       span above VREF; typical uses code 5
+   * - best code at ff, 1.98 V, 85 C with high passives
+     - code 15, 771.4 MHz (crossings run), against the plan's codes 1 to 14
+     - the bias gives its least current there; the function row is met
+   * - bias start-up at ff, 1.98 V, 85 C with high passives
+     - 51.4 ns (crossings run), against 50 ns
+     - the bias line carries its least current there; the row is met at the five sign-off
+       corners
    * - Kvco at ff with low codes, model
-     - 458 to 1384 MHz/V at codes 4 to 0 near VCTRL = 1.4 V, in the model's records
-     - the ring's f(C) rises steeply above C = 0.8 at the lowest currents; the band search picks
-       code 7 at ff (310.8 MHz/V in the model, 295.1 MHz/V on the transistors), and the low
-       codes have not been run on the transistors there
+     - 458 to 1384 MHz/V at codes 4 to 0 near VCTRL = 1.4 V, in the model's records of the bias
+       before its refit
+     - the records have not been remade; the band search now picks code 4 at ff, 85 C and code
+       3 at ff, -40 C, with 229.5 and 290.0 MHz/V on the transistors in run S10
    * - converter settling at low ITAIL
      - over 10 ns for a 50 mV step in 9 of 30 mismatch seeds
      - no row depends on it, as each tuning level is held 50 ns
    * - converter running current
      - 126 uA against the plan's 40 uA
-     - the active row is met at 0.542 mA against 1.2 mA
+     - the active row is met at 0.598 mA against 1.2 mA
+   * - phase margin of the bias and converter loops, converter start-up
+     - not built
+     - the locked limits ask for these rows, and no bench for them exists yet
    * - CI run time
-     - 2030 s for the sign-off of every row in run S9
+     - 7003 s for the sign-off of every row in run S10, with other runs beside it
      - the tuning and test-mode runs on the extracted ring core set the time
 
 The bias, converter and output buffer are not drawn, and antenna rules are not run on the drawn

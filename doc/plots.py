@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 from itaro import measure  # noqa: E402
 
 CORNERS = {"tt_027C_1v80": "tt, 1.80 V, 27 C", "ss_n40C_1v62": "ss, 1.62 V, -40 C",
-           "ff_085C_1v98": "ff, 1.98 V, 85 C"}
+           "ff_085C_1v98": "ff, 1.98 V, 85 C", "ss_085C_1v62": "ss, 1.62 V, 85 C",
+           "ff_n40C_1v98": "ff, 1.98 V, -40 C"}
 SIZE = (5.0, 3.2)
 
 
@@ -111,12 +112,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="signoff's folder of a whole run of signoff/itaro.toml")
     parser.add_argument("--label", required=True, help="the run's name, printed on each plot")
-    parser.add_argument("--blocks", default=str(ROOT / "build" / "blocks"), help="folder of the band map run")
-    parser.add_argument("--blocks-label", required=True, help="the band map run's name")
+    parser.add_argument("--blocks", help="folder of a band map run at every corner above; without it the band map "
+                        "is not drawn")
+    parser.add_argument("--blocks-label", help="the band map run's name")
     args = parser.parse_args()
     run = Path(args.run)
     tuning_plots(run, args.label)
-    band_map_plot(Path(args.blocks), args.blocks_label)
+    if args.blocks:
+        if not args.blocks_label:
+            parser.error("--blocks needs --blocks-label")
+        band_map_plot(Path(args.blocks), args.blocks_label)
     startup_plot(run, args.label)
     technique_plot(run, args.label)
 

@@ -9,6 +9,224 @@ run S9 on the flow's routed netlist) or as its RTL in Icarus through d_cosim (te
 start-up). From run S9 on, the real-number model and the logic's benches around it are part of
 every run. Runs S1 to S4 were made on the first circuit, with every block a schematic.
 
+Run S10, CI
+-----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-27, at commit add7d92 ("Band map test:
+the fine steps are codes 11 to 14", on "Bias blend refitted against the resistor corner; function
+row at ff 1.98 V 85 C with high passives"), ring core extracted, other blocks schematic, at the
+five corners of the locked limits. For its first 40 minutes other runs of this project shared the
+machine (the model bench at three corners and the crossings run), and two block runs at the lowest
+priority ran beside it throughout, so its wall time is high. The itaro spec check took 7003 s and ended OPEN with 26 of 29 items
+passed: the three that failed are the rows not built yet, each on the pending list, and the
+phase-noise stretch row missed and was printed. Its planted faults and the ring core
+configuration were still running when these figures were recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+     - ss, 1.62 V, 85 C
+     - ff, 1.98 V, -40 C
+     - mismatch, worst of 8
+     - status
+   * - function_tt, function: CKDIV4 at VREF, best code (MHz)
+     - 194 to 206, 190 to 210
+     - 199.14 (code 5)
+     - 199.27 (code 13)
+     - 198.71 (code 4)
+     - 199.42 (code 10)
+     - 201.74 (code 3)
+     -
+     - met
+   * - function_rhigh: the same at ff, 1.98 V, 85 C, high resistors and capacitors (MHz)
+     - 190 to 210
+     - 193.95 (code 15)
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - tuning_low: lowest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at most 776
+     - 722.3
+     - 744.5
+     - 698.9
+     - 748.4
+     - 696.2
+     - 736.4 (sample 7)
+     - met
+   * - tuning_high: highest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at least 824
+     - 864.6
+     - 829.8
+     - 893.6
+     - 827.5
+     - 924.5
+     - 841.5 (sample 3)
+     - met
+   * - kvco: largest in 50 mV steps (MHz/V)
+     - at most 400
+     - 166.5
+     - 132.8
+     - 229.5
+     - 113.9
+     - 290.0
+     - 202.9 (sample 3)
+     - met
+   * - technique: NOR span over plain span
+     - at most 0.6
+     - 0.3948
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - startup: EN to settled period (ns)
+     - at most 100
+     - 46.8
+     - 50.3
+     - 50.3
+     - 55.7
+     - 45.7
+     -
+     - met
+   * - bias_start: EN to settled reference (ns)
+     - at most 50
+     - 24.4
+     - 31.1
+     - 29.8
+     - 46.2
+     - 31.0
+     -
+     - met
+   * - bias_ramp: reference after a supply ramp (%)
+     - 98 to 102
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     -
+     - met
+   * - powerdown: supply current, EN low, REF_CLK at 100 MHz, routed logic (uA)
+     - at most 1
+     -
+     -
+     - 0.0740
+     -
+     -
+     -
+     - met
+   * - active: supply current running (mA)
+     - at most 1.2
+     - 0.5982
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - testmode: 32-cycle count error (counts)
+     - at most 1
+     - 0.785 (57, 69)
+     - 0.561 (59, 66)
+     - 0.477 (56, 72)
+     - 0.873 (59, 66)
+     - 0.296 (56, 74)
+     -
+     - met
+   * - model_agreement: model against transistors at VREF (%), model
+     - at most 3
+     - 0.512
+     - 0.443
+     - 0.653
+     - 0.309
+     - 0.582
+     -
+     - met
+   * - model_kvco: the model's largest Kvco in 50 mV steps (MHz/V), model
+     - at most 400
+     - 166.3
+     - 137.6
+     - 207.5
+     - 117.4
+     - 266.0
+     -
+     - met
+   * - logic_bench: failures of the bench around the model, RTL
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - logic_reset: unknown outputs after reset, RTL
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - flow_drc, flow_antenna: violations of the routed logic
+     - 0
+     - 0 and 0
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - setup_slow, hold_slow: slack at the slow Liberty corner, 5% derate (ns)
+     - at least 0
+     - 0.4144 and 0.1712
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - setup_fast, hold_fast: slack at the fast Liberty corner, 5% derate (ns)
+     - at least 0
+     - 1.5758 and 0.1196
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - phase_noise at 1 MHz, stretch (dBc/Hz)
+     - at most -85
+     - -70.03
+     - -70.66
+     - -67.78
+     - -72.16
+     - -67.97
+     -
+     - missed
+
+The band search of the function bench measured, besides the best code, code 8 and one or two
+neighbours: 829.0 MHz at code 6 at tt, 782.9 MHz at code 12 at ss, -40 C, 692.0 and 845.9 MHz at
+codes 2 and 5 at ff, 85 C, and 766.3 MHz at code 2 at ff, -40 C. With the best code the tuning
+leaves at least 48.1 MHz below f(VREF) and 31.1 MHz above it, both at ss, 85 C (f(VREF)
+796.4 MHz). The mismatch samples took codes 3 to 7. The model's start-up delay read 34.3, 45.2,
+42.7, 59.0 and 43.7 ns in the column order above.
+
+Wall time of each bench run, from the first to the last file that it wrote, in seconds: tuning
+1774 to 2369 for each of its thirteen runs, testmode 2116 to 2905, model 407 to 977, technique 751,
+startup 505 to 696, function 229 to 454, active 367, powerdown 323, function_crossing 130,
+bias_start 45 to 52, phase_noise 34 to 48, logic 10, flow 4, logic_reset 1.
+
 Run S9, CI
 ----------
 
@@ -490,6 +708,73 @@ and a band map shared the machine, so the test-mode runs and mismatch sample 7 r
      - -73.5
      - -70.5
      - missed, stretch
+
+Crossings, refitted bias
+------------------------
+
+The commands of ``make crossings``, run on 2026-12-27 side by side rather than in turn, with the
+netlists of commit 09e4947 (those of run S10): the function and bias start-up benches at the four
+supply crossings through signoff's ``--at``, the ring core alone at both supplies, and the passive
+crossings through the project's own model headers. The ring core is extracted, the other blocks
+are schematics. IRING is the bias start-up bench's figure at code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - bias settles (ns)
+     - IRING, code 8 (uA)
+     - best code
+     - f at VREF (MHz)
+     - CKDIV4 (MHz)
+   * - ss, 1.98 V, -40 C
+     - 35.1
+     - 26.1
+     - 7
+     - 793.9
+     - 198.26
+   * - ss, 1.98 V, 85 C
+     - 36.5
+     - 27.5
+     - 6
+     - 796.3
+     - 198.98
+   * - ff, 1.62 V, 85 C
+     - 40.6
+     - 37.9
+     - 3
+     - 793.4
+     - 198.21
+   * - ff, 1.62 V, -40 C
+     - 27.0
+     - 36.7
+     - 6
+     - 816.4
+     - 204.00
+   * - ss, 1.62 V, -40 C, low resistors
+     - 34.1
+     - 50.8
+     - 7
+     - 809.9
+     - 202.47
+   * - ff, 1.98 V, 85 C, high resistors
+     - 51.4
+     - 13.5
+     - 15
+     - 771.4
+     - 193.02
+
+Every case meets the function row's 190 to 210 MHz. The bias at ff, 1.98 V, 85 C with high
+resistors settles 1.4 ns beyond the bias_start row's 50 ns, and that case stands in the pending
+list; its best code is 15, the top of the dac. That case is also the project's own row
+function_rhigh in every signoff run. The ring core alone at bench currents gives the same figures
+as before (656.4 to 998.8 MHz at C = 0.5 over ss and ff at both supplies), as it takes no bias.
+
+The same commands at commit 4f2f742, with the first blend of the bias, ran ss, 1.98 V, -40 C at
+code 8 (800.9 MHz, CKDIV4 200.02 MHz, bias settled in 35.1 ns) and ff, 1.62 V, 85 C at code 4
+(806.2 MHz, 201.45 MHz, 40.6 ns); the passive crossings then stopped at ff, 1.98 V, 85 C with high
+resistors, where the function bench found no whole period, and ss, 1.62 V, 85 C at 1.98 V and
+ff, 1.98 V, -40 C at 1.62 V were not yet in that commit's list.
 
 Crossings
 ---------

@@ -23,46 +23,51 @@ off, and counts its own frequency against a 100 MHz reference for a production t
 
 The ring core and the plain ring are simulated from the extracted netlists of their drawn layout
 (Magic, capacitance only); the bias, converter and output buffer are schematics with estimated
-wire loads. Every figure below comes from run S9, the CI run of 2026-12-26 at commit 4ae7539,
+wire loads. Every figure below comes from run S10, the CI run of 2026-12-27 at commit add7d92,
 which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs; the
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives them with the macro's description.
-Rows not met yet stand in [signoff/pending](signoff/pending). The mismatch figures are the worst
-of eight fixed-seed samples at typical, each with its own band code. Model rows come from the
-real-number model, logic rows from the RTL in Icarus, flow rows from the routed test logic.
+Rows not met yet stand in [signoff/pending](signoff/pending). The corners are tt, 1.80 V, 27 C,
+ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C. The mismatch figures are the worst of eight
+fixed-seed samples at typical, each with its own band code. Model rows come from the real-number
+model, logic rows from the RTL in Icarus, flow rows from the routed test logic.
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| function_tt, CKDIV4 at VREF with the best code | 194 to 206 MHz | 199.75 MHz (code 5) | | met |
-| function, the same over corners | 190 to 210 MHz | 199.75 MHz | 196.99 MHz (code 7), ff 1.98 V 85 C | met |
-| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 724.1 MHz | 755.8 MHz, ss 1.62 V -40 C | met |
-| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 873.6 MHz | 842.9 MHz, ss 1.62 V -40 C | met |
-| kvco, largest in 50 mV steps | at most 400 MHz/V | 169.7 MHz/V | 295.1 MHz/V, ff 1.98 V 85 C | met |
-| tuning_low, mismatch | at most 776 MHz | | 743.1 MHz, sample 4 | met |
-| tuning_high, mismatch | at least 824 MHz | | 847.2 MHz, sample 5 | met |
-| kvco, mismatch | at most 400 MHz/V | | 217.6 MHz/V, sample 3 | met |
-| technique, NOR span over plain span | at most 0.6 | 0.3703 | | met |
-| startup, EN to settled period | at most 100 ns | 46.6 ns | 51.4 ns, ff 1.98 V 85 C | met |
-| bias_start, EN to settled reference | at most 50 ns | 25.5 ns | 30.2 ns, ff 1.98 V 85 C | met |
+| function_tt, CKDIV4 at VREF with the best code | 194 to 206 MHz | 199.14 MHz (code 5) | | met |
+| function, the same over corners | 190 to 210 MHz | 199.14 MHz | 201.74 MHz (code 3), ff 1.98 V -40 C | met |
+| function_rhigh, the same at ff 1.98 V 85 C with high passives | 190 to 210 MHz | | 193.95 MHz (code 15) | met |
+| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 722.3 MHz | 748.4 MHz, ss 1.62 V 85 C | met |
+| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 864.6 MHz | 827.5 MHz, ss 1.62 V 85 C | met |
+| kvco, largest in 50 mV steps | at most 400 MHz/V | 166.5 MHz/V | 290.0 MHz/V, ff 1.98 V -40 C | met |
+| tuning_low, mismatch | at most 776 MHz | | 736.4 MHz, sample 7 | met |
+| tuning_high, mismatch | at least 824 MHz | | 841.5 MHz, sample 3 | met |
+| kvco, mismatch | at most 400 MHz/V | | 202.9 MHz/V, sample 3 | met |
+| technique, NOR span over plain span | at most 0.6 | 0.3948 | | met |
+| startup, EN to settled period | at most 100 ns | 46.8 ns | 55.7 ns, ss 1.62 V 85 C | met |
+| bias_start, EN to settled reference | at most 50 ns | 24.4 ns | 46.2 ns, ss 1.62 V 85 C | met |
 | bias_ramp, reference after a supply ramp | 98 to 102 % | 100 % | 100 % | met |
-| powerdown, supply current with EN low, REF_CLK running | at most 1 uA | | 0.0720 uA, ff 1.98 V 85 C | met |
-| active, supply current running | at most 1.2 mA | 0.5421 mA | | met |
-| testmode, 32-cycle count error | at most 1 count | 0.107 | 0.536, ss 1.62 V -40 C | met |
-| model_agreement, model against transistors at VREF | at most 3 % | 0.537 % | 0.907 %, ff 1.98 V 85 C | met |
-| model_kvco, the model's largest Kvco | at most 400 MHz/V | 174.3 MHz/V | 310.8 MHz/V, ff 1.98 V 85 C | met |
+| powerdown, supply current with EN low, REF_CLK running | at most 1 uA | | 0.0740 uA, ff 1.98 V 85 C | met |
+| active, supply current running | at most 1.2 mA | 0.5982 mA | | met |
+| testmode, 32-cycle count error | at most 1 count | 0.785 | 0.873, ss 1.62 V 85 C | met |
+| model_agreement, model against transistors at VREF | at most 3 % | 0.512 % | 0.653 %, ff 1.98 V 85 C | met |
+| model_kvco, the model's largest Kvco | at most 400 MHz/V | 166.3 MHz/V | 266.0 MHz/V, ff 1.98 V -40 C | met |
 | logic_bench, failures around the model | 0 | 0 | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | met |
 | flow_drc, flow_antenna, violations after routing | 0 | 0, 0 | | met |
 | setup_slow, hold_slow, 5% derate | at least 0 ns | | 0.4144 ns, 0.1712 ns | met |
 | setup_fast, hold_fast, 5% derate | at least 0 ns | | 1.5758 ns, 0.1196 ns | met |
-| phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -72.7 dBc/Hz | -70.5 dBc/Hz, ff 1.98 V 85 C | missed |
+| phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -70.0 dBc/Hz | -67.8 dBc/Hz, ff 1.98 V 85 C | missed |
 
-Both configurations end in `SIGNOFF PASS` in run S9, and the four planted faults are caught. The
-drawn ring core and plain ring pass their own configuration, `signoff/ring_core.toml` (DRC, LVS,
-extraction and the frequency rows of each ring alone), with an area of 2994.9 um² (3055 um² for
-the plain ring). The results document also records the runs kept outside CI: the band and
-function runs at the supply and passive crossings, start-up with VCTRL at both ends of its range,
-tuning and Kvco over 30 mismatch samples at typical, where every sample meets its rows (worst
-751.5 MHz lowest, 842.1 MHz highest and 246.2 MHz/V), and the model's records.
+In run S10 the itaro spec check ends OPEN with 26 of 29 items passed: the three that failed are
+the rows of the locked limits not built yet, each on the pending list, and the phase-noise stretch
+row is missed and printed. Its planted faults and the ring core configuration were still running when these figures were
+recorded. The drawn ring core and plain ring pass their own configuration,
+`signoff/ring_core.toml` (DRC, LVS, extraction and the frequency rows of each ring alone), with an
+area of 2994.9 um² (3055 um² for the plain ring). The results document also records the runs kept
+outside CI. The crossings run was repeated on the present bias, and every crossing meets the
+function row. The runs of start-up with VCTRL at both ends of its range, of tuning and Kvco over
+30 mismatch samples at typical and of the model's records were made on the bias before its
+refit and have not been repeated.
 
 ![ring core layout](doc/ring_core_layout.png)
 
@@ -86,13 +91,14 @@ the frequency rows of each ring alone). Only a last line of `SIGNOFF PASS` is si
 
 Block runs that are not sign-off rows are make targets whose results are kept in
 [doc/block_runs.rst](doc/block_runs.rst): `make ring-fc`, `make converter-cvin`,
-`make converter-mismatch`, `make band-map`, `make band-spread` and `make bias-dac`. Runs too long
+`make converter-mismatch`, `make band-map`, `make band-spread`, `make bias-dac` and `make band-law`
+(the ring core's need for 800 MHz against the bias current at every corner). Runs too long
 for CI are make targets whose results are kept in [doc/results.rst](doc/results.rst):
 `make mismatch-tuning` (tuning and Kvco over 30 mismatch samples), `make crossings` (the shortest
 bench of each block at the supply and passive crossings) and `make startup-ends` (start-up with
 VCTRL at 0.4 and 1.4 V under mismatch) and `make model-records` (the model's tuning curves in
 10 mV steps at every band code, and the 1024-cycle count sequence through the tester procedure,
-at the three corners). `make sizing` prints the sizes that the netlists use.
+at the five sign-off corners). `make sizing` prints the sizes that the netlists use.
 `python3 -m itaro.tester RECORD` turns a tester's record of one part into fmin, fmax and Kvco.
 `doc/plots.py` draws the datasheet's plots from a whole signoff run.
 
@@ -122,29 +128,30 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 
 ## Run time
 
-The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 2909 s of wall time on 8
-cores in run S9 (commit 4ae7539): 2030 s in the itaro spec check, 459 s in its planted faults and
-about 230 s in the ring core configuration, with no other job of the project running. It misses
-the aim of 30 minutes; runs S7 and S8, without the model, logic and flow benches, took 1801 s and
-2270 s, and the same bench runs vary by up to a third between runs on this machine. Wall time of
-each bench run in run S9, from the first to the last file that it wrote, with the ring core
+The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took more than 8700 s of wall time on 8
+cores in run S10 (commit add7d92), on a machine that ran a tuning bench about 2.5 times slower
+than run S9's (2909 s), with other runs of this project beside it for its first 40 minutes and
+two block runs at the lowest priority throughout. The itaro spec check alone took
+7003 s. It misses the aim of 30 minutes. Wall time of
+each bench run in run S10, from the first to the last file that it wrote, with the ring core
 extracted:
 
 | bench | runs | wall time of one run (s) |
 |---|---|---|
-| tuning | 3 corners and 8 mismatch samples | 731 to 826 |
-| testmode | 3 corners | 830 to 926 |
-| technique | typical | 351 |
-| model | 3 corners, and 3 more for its planted fault | 245 to 299 |
-| startup | 3 corners | 187 to 214 |
-| powerdown | ff 1.98 V 85 C | 164 |
-| active | typical | 119 |
-| function | 3 corners | 67 to 101 |
-| phase_noise | 3 corners | 15 to 18 |
-| bias_start | 3 corners | 10 to 13 |
-| logic | no corner | 6 |
-| flow | no corner, reading the result of `make flow` (about 70 s in the build) | 4 |
-| logic_reset | no corner | under 1 |
+| tuning | 5 corners and 8 mismatch samples | 1774 to 2369 |
+| testmode | 5 corners | 2116 to 2905 |
+| model | 5 corners, and 5 more for its planted fault | 407 to 977 |
+| technique | typical | 751 |
+| startup | 5 corners | 505 to 696 |
+| function | 5 corners | 229 to 454 |
+| active | typical | 367 |
+| powerdown | ff 1.98 V 85 C | 323 |
+| function_crossing | ff 1.98 V 85 C, high passives | 130 |
+| bias_start | 5 corners | 45 to 52 |
+| phase_noise | 5 corners | 34 to 48 |
+| logic | no corner | 10 |
+| flow | no corner, reading the result of `make flow` | 4 |
+| logic_reset | no corner | 1 |
 
 ## Layout of the repository
 
