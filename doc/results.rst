@@ -19,8 +19,10 @@ five corners of the locked limits. For its first 40 minutes other runs of this p
 machine (the model bench at three corners and the crossings run), and two block runs at the lowest
 priority ran beside it throughout, so its wall time is high. The itaro spec check took 7003 s and ended OPEN with 26 of 29 items
 passed: the three that failed are the rows not built yet, each on the pending list, and the
-phase-noise stretch row missed and was printed. Its planted faults and the ring core
-configuration were still running when these figures were recorded.
+phase-noise stretch row missed and was printed. Of its planted faults, the bias start-up gate on
+the wrong enable gave bias_start from 76.1 to 1400 ns over the five corners and the window's
+terminal count off by one failed logic_bench, so both were caught; the degeneration fault on the
+model's Kvco and the ring core configuration were still running when these figures were recorded.
 
 .. list-table::
    :header-rows: 1
