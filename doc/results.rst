@@ -21,8 +21,11 @@ priority ran beside it throughout, so its wall time is high. The itaro spec chec
 passed: the three that failed are the rows not built yet, each on the pending list, and the
 phase-noise stretch row missed and was printed. Of its planted faults, the bias start-up gate on
 the wrong enable gave bias_start from 76.1 to 1400 ns over the five corners and the window's
-terminal count off by one failed logic_bench, so both were caught; the degeneration fault on the
-model's Kvco and the ring core configuration were still running when these figures were recorded.
+terminal count off by one failed logic_bench, and the degeneration resistor at a fifth of its
+length took the model's Kvco to 267.3 to 643.7 MHz/V, above the limit at three corners, so
+model_kvco caught it: the faults check passed, 3 of 3, in 2103 s. The itaro configuration ended
+SIGNOFF OPEN, every failing item on the pending list. The ring core configuration had passed
+DRC, LVS and extraction and was running its frequency rows when these figures were recorded.
 
 .. list-table::
    :header-rows: 1

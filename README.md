@@ -60,9 +60,9 @@ model, logic rows from the RTL in Icarus, flow rows from the routed test logic.
 
 In run S10 the itaro spec check ends OPEN with 26 of 29 items passed: the three that failed are
 the rows of the locked limits not built yet, each on the pending list, and the phase-noise stretch
-row is missed and printed. Two of its planted faults were caught when these figures were recorded (the bias start-up gate and
-the window's terminal count); the degeneration fault and the ring core configuration were still
-running. The drawn ring core and plain ring pass their own configuration,
+row is missed and printed. Its three planted faults are caught, and the itaro configuration ends `SIGNOFF OPEN`, every failing
+item on the pending list. The ring core configuration had passed DRC, LVS and extraction and was
+running its frequency rows when these figures were recorded. The drawn ring core and plain ring pass their own configuration,
 `signoff/ring_core.toml` (DRC, LVS, extraction and the frequency rows of each ring alone), with an
 area of 2994.9 um² (3055 um² for the plain ring). The results document also records the runs kept
 outside CI. The crossings run was repeated on the present bias, and every crossing meets the
