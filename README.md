@@ -133,7 +133,8 @@ The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took more than 8
 cores in run S10 (commit add7d92), on a machine that ran a tuning bench about 2.5 times slower
 than run S9's (2909 s), with other runs of this project beside it for its first 40 minutes and
 two block runs at the lowest priority throughout. The itaro spec check alone took
-7003 s. It misses the aim of 30 minutes. Wall time of
+7003 s. Its CPU-seconds were not measured, so the budget of 12,000 CPU-seconds is not
+shown met or missed. It misses the aim of 30 minutes. Wall time of
 each bench run in run S10, from the first to the last file that it wrote, with the ring core
 extracted:
 
