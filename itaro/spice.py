@@ -88,11 +88,9 @@ def includes(top=True, logic="cosim", cells=True):
     given = os.environ.get("SIGNOFF_HEADER")
     corner_name = corner()["name"]
     lines = [f".include {given or header(corner_name, workdir() / (corner_name + '_header.spice'))}"]
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        lines.append(f".include {netlist}")
-    else:
-        lines += [f".include {ROOT / 'ip' / (block + '.spice')}" for block in BLOCKS]
+    given_netlist = os.environ.get("SIGNOFF_NETLIST")
+    sources = [Path(given_netlist)] if given_netlist else [ROOT / "ip" / f"{block}.spice" for block in BLOCKS]
+    lines.append(f".include {folded_netlist(sources, workdir() / 'cells_folded.spice')}")
     if cells:
         lines.append(f".include {CELLS}")
     if top:
@@ -104,6 +102,73 @@ def includes(top=True, logic="cosim", cells=True):
             raise SimulationError(f"{path} is missing: run make logic first")
         lines.append(f".include {path}")
     return "\n".join(lines)
+
+
+def fold(text):
+    """The netlist with parallel copies of one kit transistor folded into one instance.
+
+    Copies in one subcircuit with the same model, sizes and junctions, the same gate and body and
+    the same two channel nets (either way round, with the junctions swapped to match) become the
+    first copy with m = N, the simulator's multiplier, and mult = N, which scales the kit's
+    mismatch to that of N units. A transistor whose four terminals share one net carries no
+    current and no charge, so it is left out; the extracted layout's shorted dummies are such.
+    The circuit is the same, and each transistor costs the simulator as much as a copy does.
+    """
+    text = re.sub(r"\n\+", " ", text)
+    out, groups = [], None
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd", "sa": "sb", "sb": "sa"}
+
+    def flush():
+        # each folded instance keeps the place of its first copy
+        for first, count, place in groups.values():
+            out[place] = first + (f" mult={count} m={count}" if count > 1 else "")
+
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            out.append(line)
+            groups = {}
+            continue
+        if head.startswith(".ends") and groups is not None:
+            flush()
+            groups = None
+            out.append(line)
+            continue
+        transistor = (groups is not None and head.startswith("x") and len(words) > 5
+                      and words[5].lower().startswith("sky130_fd_pr__") and "fet" in words[5].lower()
+                      and all("=" in word for word in words[6:]))
+        if not transistor:
+            out.append(line)
+            continue
+        drain, gate, source, body = words[1:5]
+        params = dict(word.lower().split("=", 1) for word in words[6:])
+        if "m" in params or "mult" in params:
+            out.append(line)
+            continue
+        if len({drain, gate, source, body}) == 1:
+            continue
+        if drain > source:
+            drain, source = source, drain
+            params = {swap.get(key, key): value for key, value in params.items()}
+        key = (drain, gate, source, body, words[5].lower(), tuple(sorted(params.items())))
+        if key in groups:
+            groups[key][1] += 1
+        else:
+            sizes = " ".join(f"{name}={value}" for name, value in params.items())
+            groups[key] = [f"{words[0]} {drain} {gate} {source} {body} {words[5]} {sizes}", 1, len(out)]
+            out.append(None)
+    return "\n".join(out) + "\n"
+
+
+def folded_netlist(sources, path):
+    """The given netlists, joined and folded, written to path; returns path."""
+    text = "".join(Path(source).read_text() + "\n" for source in sources)
+    # several threads of one bench may write it, so it is replaced whole
+    scratch = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(fold(text))
+    os.replace(scratch, path)
+    return path
 
 
 def drawn_netlist(folder):
