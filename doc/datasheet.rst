@@ -6,9 +6,9 @@ the integer-N PLL of a duty-cycled sub-GHz radio. A fast three-stage loop and a 
 loop share a current-weighted mixer, and the inverter that both loops share is a NOR whose second
 input comes from a fixed-delay path. The control voltage therefore moves only the HIGH width of
 each period, which holds the gain to a few hundred MHz/V over a 1 V control range. Four band bits
-place 800 MHz within the tuning range at every corner. The macro wakes within 100 ns, draws under
-1 uA when off, and counts its own frequency against a 100 MHz reference so that a production
-tester can measure its tuning range and gain.
+place 800 MHz within the tuning range at every corner. The macro wakes within 100 ns of an EN
+edge, draws under 1 uA when off, and counts its own frequency against a 100 MHz reference so that
+a production tester can measure its tuning range and gain.
 
 Every figure below names the run that made it and its source: *extracted* where the ring core
 comes from its drawn layout (the bias, converter and output buffer are then schematics with
@@ -85,7 +85,7 @@ table.
      - full-rate clock, whose duty cycle moves with VCTRL
    * - ckdiv2, ckdiv4
      - output
-     - divided clocks with 50% duty cycle
+     - divided clocks by 2 and by 4, high for less than half of each period
    * - count11 to count0
      - output
      - result of the last count window
@@ -329,11 +329,15 @@ band map of the present bias over all sixteen codes has not been run.
 The macro holds no band state. At each wake the PLL applies the code of its last lock, or
 searches from the nominal code 8 in a few steps if the supply or temperature has moved, because
 one code covers only about 4 to 7% of frequency. The code must be static while the loop is locked and
-during a count. A code change moves the frequency within one settling of the bias lines, as
+during a count. A code covers 800 MHz only near the supply and temperature at which it was chosen.
+A change of the supply within its range can move 800 MHz out of the code's tuning range, so the
+supply must hold steady while the loop is locked, and the PLL searches again whenever the supply or
+temperature has moved. A code change moves the frequency within one settling of the bias lines, as
 BAND[3:0] switches DAC units and not the reference.
 
 The start-up time is measured from the EN edge, bias included, until every later period lies
-within 2% of the settled period.
+within 2% of the settled period. The supply must be up before EN rises. A supply ramp with EN
+already high wakes more slowly.
 
 .. image:: startup.png
 

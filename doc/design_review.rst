@@ -7,7 +7,8 @@ came later from a second reading of the plan, and D1 to D3 from the first simula
 blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
 single blocks at one corner (schematic figures). L1 to L7 come from a reading of the test logic's
 RTL and its views and from a trial run of the stock flow. P1 and P2 come from runs of the whole
-macro at the corners of the locked limits and at the crossings. Every covering run exists.
+macro at the corners of the locked limits and at the crossings. I1 comes from a reading of the
+datasheet. Every covering run exists.
 
 .. list-table::
    :header-rows: 1
@@ -323,4 +324,11 @@ macro at the corners of the locked limits and at the crossings. Every covering r
      - The supply copy holds at most four fifths of the other two currents at every corner and
        crossing; the blend and the dac's fine steps were refitted.
      - function_rhigh, crossings, bias sizing
+     - yes
+   * - I1
+     - The datasheet gave the divided clocks a 50% duty cycle, the wake without its EN edge, and no
+       bound on supply or temperature while a code is held.
+     - minor
+     - Pin table, openings and band selection say what holds.
+     - datasheet wording
      - yes

@@ -4,8 +4,8 @@ Itaro is an 800 MHz voltage-controlled ring oscillator, a hard macro on SKY130 f
 PLL of a duty-cycled sub-GHz radio. Its gain is held low by asymmetric pulse-width control: a fast
 three-stage loop and a slow five-stage loop share a current-weighted mixer, and the inverter that
 both loops share is a NOR whose second input comes from a fixed-delay path, so the control voltage
-moves only the HIGH width of each period. The macro wakes within 100 ns, draws under 1 uA when
-off, and counts its own frequency against a 100 MHz reference for a production tester.
+moves only the HIGH width of each period. The macro wakes within 100 ns of an EN edge, draws under
+1 uA when off, and counts its own frequency against a 100 MHz reference for a production tester.
 
 ```
  VCTRL --+
@@ -122,7 +122,7 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 | win_long | input | count window of 1024 reference cycles when high, 32 when low, read once at the start of the sequence |
 | ref_clk | input | 100 MHz count reference; may keep running while the macro is off, and is stopped at the macro's input while EN or TEST_EN is low |
 | ckout | output | full-rate clock |
-| ckdiv2, ckdiv4 | output | divided clocks |
+| ckdiv2, ckdiv4 | output | divided clocks by 2 and by 4, high for less than half of each period |
 | count11 to count0 | output | result of the last count window; 4095 when the count saturates, 0 when CKCNT did not run, 0 while EN or TEST_EN is low |
 | valid | output | high for 8 reference cycles once the count is complete |
 | phase | output | low for the VTLO window, high for the VTHI window |
