@@ -421,7 +421,8 @@ In run S10 the 32-cycle counts of the whole circuit (extracted ring core, logic 
 ff, -40 C, within 0.873 counts of the frequencies measured from the CKOUT waveform. The logic's bench around the model (logic_bench) compares 63
 windows exactly, with CKCNT from 25 to 851 MHz in both window lengths, a dead CKCNT, a stopped
 REF_CLK and EN, TEST_EN and WIN_LONG moving mid-test, with no failure, and the reset run in
-Icarus (logic_reset) finds no unknown output. The routed logic meets timing with 0.414 ns of
+Icarus (logic_reset) finds no unknown output, also after a power-up that holds EN and TEST_EN low
+from time zero and then runs a whole sequence. The routed logic meets timing with 0.414 ns of
 setup and 0.171 ns of hold slack at the slow corner and 1.576 ns and 0.120 ns at the fast one, a
 5% derate included.
 

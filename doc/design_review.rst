@@ -6,9 +6,9 @@ run that covers each. Findings R1 to R9 and M1 to M6 come from that review. Find
 came later from a second reading of the plan, and D1 to D3 from the first simulations of the
 blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
 single blocks at one corner (schematic figures). L1 to L7 come from a reading of the test logic's
-RTL and its views and from a trial run of the stock flow. P1 and P2 come from runs of the whole
-macro at the corners of the locked limits and at the crossings. I1 comes from a reading of the
-datasheet. Every covering run exists.
+RTL and its views and from a trial run of the stock flow, L8 from a power-up run of the RTL in
+Icarus. P1 and P2 come from runs of the whole macro at the corners of the locked limits and at
+the crossings. I1 comes from a reading of the datasheet. Every covering run exists.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +326,16 @@ datasheet. Every covering run exists.
      - function_rhigh, crossings, bias sizing
      - yes
    * - I1
-     - The datasheet gave the divided clocks a 50% duty cycle, the wake without its EN edge, and no
-       bound on supply or temperature while a code is held.
+     - The datasheet gave the divided clocks 50% duty, the wake without its EN edge, and no bound on
+       supply or temperature while a code is held.
      - minor
      - Pin table, openings and band selection say what holds.
      - datasheet wording
+     - yes
+   * - L8
+     - EN and TEST_EN low from time zero, no falling edge, then raised: RTL outputs unknown for a
+       whole sequence.
+     - minor
+     - The gating signal comes from always_comb, whose time-zero run resets every flop.
+     - logic_reset
      - yes

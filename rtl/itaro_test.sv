@@ -39,7 +39,11 @@ module itaro_test (
     logic        middle_carry;
     logic        counting;
 
-    assign run = en & test_en;
+    // The resets are written on falling edges, and a power-up that holds EN or TEST_EN low from
+    // time zero gives no edge. always_comb runs once at time zero after every always_ff has
+    // started, so run's first value, low at such a power-up, reaches every flop as the falling edge
+    // that resets it, as the kit's level-sensitive reset does.
+    always_comb run = en & test_en;
 
     // reference clock gate
     // REF_CLK keeps running while the macro is off, so it is stopped by this plain AND at the

@@ -7,25 +7,32 @@ module itaro_reset_tb;
     localparam real GUARD_NS = 0.001;
     localparam int  REPORTED = 10;
 
-    // three copies hold EN or TEST_EN low from time zero with no falling edge, so none of their
-    // flops is ever reset. A fourth starts running and is reset by its first falling edge.
-    localparam int COPIES = 4;
+    // three copies hold EN or TEST_EN low from time zero with no falling edge. A fourth starts
+    // running and is reset by its first falling edge. A fifth holds both low from time zero with no
+    // falling edge, as at a power-up, then raises EN and TEST_EN and runs a whole sequence.
+    localparam int COPIES = 5;
     localparam int RESET_BY_EDGE = 3;
+    localparam int HELD_THEN_RUN = 4;
 
     logic ref_clk = 1'b0;
     logic ref_hold = 1'b0;
     logic divided = 1'b0;
     logic win_long = 1'b0;
 
-    logic       en [COPIES] = '{1'b0, 1'b1, 1'b0, 1'b1};
-    logic       test_en [COPIES] = '{1'b0, 1'b0, 1'b1, 1'b1};
+    logic       en [COPIES] = '{1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
+    logic       test_en [COPIES] = '{1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
+    // the fifth copy's pins are plain variables set at their declaration, as at a power-up: Icarus
+    // passes an array word that procedural code writes to a port only at its first change
+    logic       en_power_up = 1'b0;
+    logic       test_en_power_up = 1'b0;
     logic       ckcnt [COPIES];
     logic [1:0] tsel [COPIES];
     logic [11:0] count [COPIES];
     logic       valid [COPIES];
     logic       phase [COPIES];
 
-    bit judged [COPIES] = '{1'b1, 1'b1, 1'b1, 1'b0};
+    bit judged [COPIES] = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b1};
+    int valid_pulses = 0;
     int unknown_outputs = 0;
     int samples = 0;
 
@@ -48,12 +55,23 @@ module itaro_reset_tb;
     assign ckcnt[1] = 1'b0;
     assign ckcnt[2] = 1'bx;
     assign ckcnt[3] = divided & en[3] & test_en[3];
+    assign ckcnt[4] = divided & en_power_up & test_en_power_up;
 
     for (genvar copy = 0; copy < COPIES; copy++) begin : copies
+        wire en_pin;
+        wire test_en_pin;
+        if (copy == HELD_THEN_RUN) begin : power_up
+            assign en_pin = en_power_up;
+            assign test_en_pin = test_en_power_up;
+        end else begin : pins
+            assign en_pin = en[copy];
+            assign test_en_pin = test_en[copy];
+        end
+
         itaro_test dut (
             .ref_clk  (ref_clk),
-            .en       (en[copy]),
-            .test_en  (test_en[copy]),
+            .en       (en_pin),
+            .test_en  (test_en_pin),
             .win_long (win_long),
             .ckcnt    (ckcnt[copy]),
             .tsel     (tsel[copy]),
@@ -71,12 +89,30 @@ module itaro_reset_tb;
                     unknown_outputs++;
                     if (unknown_outputs <= REPORTED)
                         $display("UNKNOWN copy %0d at %0.3f ns: en %b test_en %b tsel %b count %b valid %b phase %b",
-                                 copy, $realtime, en[copy], test_en[copy], tsel[copy], count[copy],
+                                 copy, $realtime, dut.en, dut.test_en, tsel[copy], count[copy],
                                  valid[copy], phase[copy]);
                 end
             end
         end
     end
+
+    // the fifth copy: EN rises with no falling edge before it, then TEST_EN starts one whole
+    // short sequence, whose two VALID pulses are counted
+    initial begin
+        #100;
+        en_power_up = 1'b1;
+        #50;
+        @(negedge ref_clk);
+        #2.3;
+        test_en_power_up = 1'b1;
+        repeat (150)
+            @(posedge ref_clk);
+        #1.7;
+        test_en_power_up = 1'b0;
+    end
+
+    always @(posedge valid[HELD_THEN_RUN])
+        valid_pulses++;
 
     // stimulus of the copy that is reset by an edge
     task automatic start(input logic long_window);
@@ -98,7 +134,9 @@ module itaro_reset_tb;
     initial begin
         // outputs of the held copies must be known at once
         #(GUARD_NS);
-        for (int copy = 0; copy < RESET_BY_EDGE; copy++) begin
+        for (int copy = 0; copy < COPIES; copy++) begin
+            if (copy == RESET_BY_EDGE)
+                continue;
             samples++;
             if ((^{tsel[copy], count[copy], valid[copy], phase[copy]}) === 1'bx) begin
                 unknown_outputs++;
@@ -141,6 +179,11 @@ module itaro_reset_tb;
         ref_hold = 1'b0;
         stop(150);
 
+        // the copy released from its hold must have finished both of its count windows
+        if (valid_pulses != 2) begin
+            unknown_outputs++;
+            $display("UNKNOWN copy %0d: %0d VALID pulses, 2 expected", HELD_THEN_RUN, valid_pulses);
+        end
         $display("logic reset: %0d unknown outputs in %0d samples", unknown_outputs, samples);
         $finish;
     end
