@@ -1,6 +1,6 @@
 """Block runs at the passive crossings (ss with low resistors, ff with high resistors), which
-signoff's corners do not hold: the bias start-up deck and the function bench with the drawn ring
-core's extracted netlist."""
+signoff's corners do not hold: the bias start-up deck, and the function and start-up benches with
+the drawn ring core's extracted netlist."""
 import argparse
 import os
 import subprocess
@@ -22,17 +22,30 @@ def bias_start(corner, folder):
     return spice.values(log, ["settle_ns", "ramp_iref_pct", "iring_ua", "itail_ua"])
 
 
-def function(corner, folder):
-    """Band search and CKDIV4 at VREF, the ring core taken from its extracted netlist."""
+def whole_vco(bench, corner, folder, names):
+    """One bench of the whole VCO in its own folder, the ring core taken from its extracted
+    netlist; returns the named figures that it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
     netlist = spice.drawn_netlist(folder)
     env = dict(os.environ, ITARO_CORNER=corner, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist),
                PYTHONPATH=str(spice.ROOT))
     env.pop("SIGNOFF_HEADER", None)
-    result = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "function.py")], env=env,
+    result = subprocess.run([sys.executable, str(spice.ROOT / "benches" / f"{bench}.py")], env=env,
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise spice.SimulationError(f"function at {corner}: {result.stderr.strip()}")
-    return spice.values(result.stdout, ["band_code", "f_vco_mhz", "fdiv4_mhz"])
+        raise spice.SimulationError(f"{bench} at {corner}: {result.stderr.strip()}")
+    return spice.values(result.stdout, names)
+
+
+def function(corner, folder):
+    """Band search and CKDIV4 at VREF."""
+    return whole_vco("function", corner, folder, ["band_code", "f_vco_mhz", "fdiv4_mhz"])
+
+
+def startup(corner, folder):
+    """Band search and the wake with VCTRL at 0.4, 0.9 and 1.4 V."""
+    return whole_vco("startup", corner, folder / "startup",
+                     ["band_code", "settle_0p4_ns", "settle_0p9_ns", "settle_1p4_ns"])
 
 
 def main():
@@ -49,6 +62,9 @@ def main():
                      f"IRING {bias['iring_ua']:.2f} uA, ITAIL {bias['itail_ua']:.2f} uA; "
                      f"code {found['band_code']:.0f}, f {found['f_vco_mhz']:.1f} MHz, "
                      f"CKDIV4 {found['fdiv4_mhz']:.2f} MHz")
+        wake = startup(corner, folder)
+        lines.append(f"{corner}: wake with code {wake['band_code']:.0f} {wake['settle_0p4_ns']:.1f} / "
+                     f"{wake['settle_0p9_ns']:.1f} / {wake['settle_1p4_ns']:.1f} ns at VCTRL 0.4 / 0.9 / 1.4 V")
     text = "\n".join(lines) + "\n"
     (Path(args.build) / "crossings" / "passives.txt").write_text(text)
     print(text, end="")

@@ -7,7 +7,7 @@ came later from a second reading of the plan, and D1 to D3 from the first simula
 blocks. F1 to F8 come from a reading of the first circuit's netlists and from short runs of
 single blocks at one corner (schematic figures). L1 to L7 come from a reading of the test logic's
 RTL and its views and from a trial run of the stock flow, L8 from a power-up run of the RTL in
-Icarus. P1 and P2 come from runs of the whole macro at the corners of the locked limits and at
+Icarus. P1 to P3 come from runs of the whole macro at the corners of the locked limits and at
 the crossings. I1 comes from a reading of the datasheet. Every covering run exists.
 
 .. list-table::
@@ -324,6 +324,13 @@ the crossings. I1 comes from a reading of the datasheet. Every covering run exis
      - The supply copy holds at most four fifths of the other two currents at every corner and
        crossing; the blend and the dac's fine steps were refitted.
      - function_rhigh, crossings, bias sizing
+     - yes
+   * - P3
+     - ss, 1.62 V, -40 C, VCTRL 0.4 V: wake 125.7 ns, the half on its floor charging its gain node
+       alone.
+     - serious
+     - The pair's tails wake after the folds, through 118 kOhm on their gates.
+     - startup at three VCTRL levels, crossings
      - yes
    * - I1
      - The datasheet gave the divided clocks 50% duty, the wake without its EN edge, and no bound on

@@ -92,14 +92,20 @@ xnref7 nline nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xnref8 nline nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails, a half of the stage current each
-xtail_vin1 source_vin nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_vin2 source_vin nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_vin3 source_vin nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_vin4 source_vin nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_ref1 source_ref nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_ref2 source_ref nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_ref3 source_ref nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_ref4 source_ref nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* their gates reach nline through 118 kOhm, so at a wake the tails come up after the folds, which
+* charge both gain nodes before the pair steers, and the half on its floor starts near its level.
+* The resistor carries no current, so the tails still copy nline exactly. With vctrl at 0.4 V,
+* 200 um left ff, -40 C waking in 77 ns and 300 um overcharged the gain nodes at ss, -40 C
+* (67 ns); 250 um gives 60 and 50 ns
+xtail_res nline ntail vss sky130_fd_pr__res_high_po w=0.69 l=250
+xtail_vin1 source_vin ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_vin2 source_vin ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_vin3 source_vin ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_vin4 source_vin ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_ref1 source_ref ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_ref2 source_ref ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_ref3 source_ref ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_ref4 source_ref ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos reference
 * w = 3 l = 2 units, the most precise whose gate line stays under 1.5 pF (sizing/converter.py)
@@ -190,6 +196,7 @@ xmirror_fast_o2 ifast mirror_fast vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1
 * every copy line and every node of the stage to vss, the output mirrors to vdd
 xpark_pgate_ref pgate_ref en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_nline nline en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpark_ntail ntail en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_pline pline en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_vcasc vcasc en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_fold_vin fold_vin en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -226,6 +233,7 @@ cw_refx refx vss 3f
 cw_pgate_ref pgate_ref vss 3f
 cw_vdd_p vdd_p vss 10f
 cw_nline nline vss 6f
+cw_ntail ntail vss 3f
 cw_pline pline vss 8f
 cw_pref_top pref_top vss 2f
 cw_casc_top casc_top vss 1f

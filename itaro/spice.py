@@ -43,6 +43,7 @@ CORNERS = {
     "ss_085C_1v98": ("ss", 1.98, 85, "high"),
     "ff_085C_1v62": ("ff", 1.62, 85, "low"),
     "ff_n40C_1v62": ("ff", 1.62, -40, "low"),
+    "tt_n40C_1v62": ("tt", 1.62, -40, "typical"),
     # passives against transistors
     "ss_n40C_1v62_rlow": ("ss", 1.62, -40, "low"),
     "ff_085C_1v98_rhigh": ("ff", 1.98, 85, "high"),

@@ -22,20 +22,22 @@ mismatch-tuning: logic
 	$(SIGNOFF) sim signoff/itaro.toml tuning --corner tt_027C_1v80 --samples $(MISMATCH_SAMPLES) \
 	  --out $(BUILD)/mismatch_tuning
 
-# shortest bench of each block at the crossings, outside CI: the supply crossings through
-# signoff's --at, the passive crossings through their own headers
+# shortest bench of each block and the wake at the crossings, outside CI: the supply and
+# temperature crossings through signoff's --at, the passive crossings through their own headers
 .PHONY: crossings
 
 crossings: logic layout
 	$(SIGNOFF) extract signoff/ring_core.toml itaro_ring_core
-	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ss_n40C_1v62 --at vdd=1.98 \
+	$(SIGNOFF) sim signoff/itaro.toml function bias_start startup --corner ss_n40C_1v62 --at vdd=1.98 \
 	  --out $(BUILD)/crossings/ss_n40C_1v98
-	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ff_085C_1v98 --at vdd=1.62 \
+	$(SIGNOFF) sim signoff/itaro.toml function bias_start startup --corner ff_085C_1v98 --at vdd=1.62 \
 	  --out $(BUILD)/crossings/ff_085C_1v62
-	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ss_085C_1v62 --at vdd=1.98 \
+	$(SIGNOFF) sim signoff/itaro.toml function bias_start startup --corner ss_085C_1v62 --at vdd=1.98 \
 	  --out $(BUILD)/crossings/ss_085C_1v98
-	$(SIGNOFF) sim signoff/itaro.toml function bias_start --corner ff_n40C_1v98 --at vdd=1.62 \
+	$(SIGNOFF) sim signoff/itaro.toml function bias_start startup --corner ff_n40C_1v98 --at vdd=1.62 \
 	  --out $(BUILD)/crossings/ff_n40C_1v62
+	$(SIGNOFF) sim signoff/itaro.toml function startup --corner tt_027C_1v80 --at vdd=1.62 --at temp=-40 \
+	  --out $(BUILD)/crossings/tt_n40C_1v62
 	$(SIGNOFF) sim signoff/ring_core.toml ring_core_fc --corner ss_n40C_1v62,ff_085C_1v98 \
 	  --at vdd=1.62,1.98 --out $(BUILD)/crossings/ring_core
 	PYTHONPATH=. $(PYTHON) benches/crossings.py --build $(BUILD)
