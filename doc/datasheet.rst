@@ -336,8 +336,9 @@ temperature has moved. A code change moves the frequency within one settling of 
 BAND[3:0] switches DAC units and not the reference.
 
 The start-up time is measured from the EN edge, bias included, until every later period lies
-within 2% of the settled period. The supply must be up before EN rises. A supply ramp with EN
-already high wakes more slowly.
+within 2% of the settled period, with VCTRL held where the PLL's loop filter left it: the start-up
+figures are the worst of three wakes, with VCTRL at 0.4, 0.9 and 1.4 V. The supply must be up
+before EN rises. A supply ramp with EN already high wakes more slowly.
 
 .. image:: startup.png
 

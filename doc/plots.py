@@ -74,20 +74,26 @@ def band_map_plot(blocks, label):
 
 
 def startup_plot(run, label):
-    data = measure.read_table(run / "spec" / "startup" / "tt_027C_1v80" / "startup.txt", ["v_ckout", "v_en"])
-    vdd = float(np.max(data["v_en"]))
-    edge = measure.crossings(data["time"], data["v_en"], vdd / 2, "rise")[0]
-    begin, period = measure.periods(data["time"], data["v_ckout"], vdd / 2, start=edge)
     figure, (wave, freq) = plt.subplots(2, 1, figsize=(5.0, 4.0), sharex=True)
-    time = (data["time"] - edge) * 1e9
-    wave.plot(time, data["v_en"], label="EN", linewidth=0.8)
-    wave.plot(time, data["v_ckout"], label="CKOUT", linewidth=0.6)
+    # the waveform at VCTRL = VREF, and the period of each of the three wakes
+    for level in ("0p4", "0p9", "1p4"):
+        data = measure.read_table(run / "spec" / "startup" / "tt_027C_1v80" / f"startup_{level}.txt",
+                                  ["v_ckout", "v_en"])
+        vdd = float(np.max(data["v_en"]))
+        edge = measure.crossings(data["time"], data["v_en"], vdd / 2, "rise")[0]
+        begin, period = measure.periods(data["time"], data["v_ckout"], vdd / 2, start=edge)
+        time = (data["time"] - edge) * 1e9
+        if level == "0p9":
+            wave.plot(time, data["v_en"], label="EN", linewidth=0.8)
+            wave.plot(time, data["v_ckout"], label="CKOUT, VCTRL 0.9 V", linewidth=0.6)
+        freq.plot((begin - edge) * 1e9, 1e-6 / period, marker=".", markersize=3, linewidth=0.8,
+                  label=f"VCTRL {level.replace('p', '.')} V")
     wave.set_ylabel("V")
     wave.legend(fontsize=7, loc="lower right")
-    freq.plot((begin - edge) * 1e9, 1e-6 / period, marker=".", linewidth=0.8)
     freq.set_ylabel("1 / period (MHz)")
     freq.set_xlabel("time from the EN edge (ns)")
-    freq.set_xlim(-2, 80)
+    freq.set_xlim(-2, 100)
+    freq.legend(fontsize=7)
     freq.grid(alpha=0.3)
     save(figure, "startup.png", f"Start-up from the EN edge at typical, {label}")
 
