@@ -16,7 +16,10 @@ def wake(best, vctrl):
     vdd = spice.corner()["vdd"]
     en = f"pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + 0.1}n {vdd})"
     name = f"startup_{vctrl:.1f}".replace(".", "p")
-    data = vco.run_oscillating(name, best, vctrl, EDGE_NS + 160, ["v(ckout)", "v(en)"], en=en, start=False)
+    # a 20 ps step, as in the tuning staircase, reads a period within 0.2% of a 10 ps step, a tenth
+    # of the 2% that the wake is judged by
+    data = vco.run_oscillating(name, best, vctrl, EDGE_NS + 160, ["v(ckout)", "v(en)"], en=en, start=False,
+                               step="20p")
     # the edge is taken where the buffered EN crosses mid-supply
     edge = measure.crossings(data["time"], data["v_en"], vdd / 2, "rise")[0]
     return measure.settling_time(data["time"], data["v_ckout"], vdd / 2, edge, 0.02, 16) * 1e9

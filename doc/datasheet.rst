@@ -128,7 +128,7 @@ eight fixed-seed samples at typical, each with its own band code.
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from run S10, the CI run of 2026-12-27 at commit add7d92
+Every figure in this table comes from run S11, the CI run of 2026-12-27 at commit d16a46a
 (see Results). The source is *extracted* for the transistor rows, *model* for the model rows,
 *RTL* for the logic benches in Icarus and *routed* for the flow's own timing. The columns are tt,
 1.80 V, 27 C; ss, 1.62 V, -40 C; ff, 1.98 V, 85 C; ss, 1.62 V, 85 C; and ff, 1.98 V, -40 C.
@@ -169,37 +169,37 @@ Every figure in this table comes from run S10, the CI run of 2026-12-27 at commi
      - extracted
    * - lowest CKOUT, VCTRL 0.4 to 1.4 V
      - at most 776
-     - 722.3
+     - 722.2
      - 744.5
-     - 698.9
+     - 699.0
      - 748.4
      - 696.2
-     - 736.4
+     - 755.3
      - MHz
      - extracted
    * - highest CKOUT, VCTRL 0.4 to 1.4 V
      - at least 824
-     - 864.6
-     - 829.8
-     - 893.6
+     - 864.7
+     - 829.9
+     - 893.9
      - 827.5
-     - 924.5
-     - 841.5
+     - 924.2
+     - 849.2
      - MHz
      - extracted
    * - largest Kvco in 50 mV steps
      - at most 400
-     - 166.5
-     - 132.8
-     - 229.5
-     - 113.9
-     - 290.0
-     - 202.9
+     - 165.4
+     - 133.2
+     - 232.9
+     - 112.7
+     - 288.8
+     - 227.2
      - MHz/V
      - extracted
    * - NOR ring span over plain mixer ring span
      - at most 0.6
-     - 0.3948
+     - 0.3951
      -
      -
      -
@@ -209,11 +209,11 @@ Every figure in this table comes from run S10, the CI run of 2026-12-27 at commi
      - extracted
    * - start-up, EN edge to every period within 2%
      - at most 100
-     - 46.8
-     - 50.3
-     - 50.3
-     - 55.7
-     - 45.7
+     - 51.5
+     - 50.4
+     - 65.9
+     - 58.7
+     - 58.4
      -
      - ns
      - extracted
@@ -221,8 +221,8 @@ Every figure in this table comes from run S10, the CI run of 2026-12-27 at commi
      - at most 50
      - 24.4
      - 31.1
-     - 29.8
-     - 46.2
+     - 31.0
+     - 46.5
      - 31.0
      -
      - ns
@@ -260,8 +260,8 @@ Every figure in this table comes from run S10, the CI run of 2026-12-27 at commi
    * - 32-cycle count against the waveform's frequency
      - at most 1
      - 0.785
-     - 0.561
-     - 0.477
+     - 0.560
+     - 0.476
      - 0.873
      - 0.296
      -
@@ -293,7 +293,7 @@ Every figure in this table comes from run S10, the CI run of 2026-12-27 at commi
      - 137.6
      - 207.5
      - 117.4
-     - 266.0
+     - 265.9
      -
      - MHz/V
      - model
@@ -309,7 +309,7 @@ The model composes the converter's C(VIN - VREF) with the ring core's f(C) at th
 IRING and ITAIL, each table taken from a block run at the same corner. Its start-up delay, the
 bias start-up time plus the ring core's own start on ideal bench currents, reads 34.3 ns at tt,
 45.2 ns at ss, -40 C, 42.7 ns at ff, 85 C, 59.0 ns at ss, 85 C and 43.7 ns at ff, -40 C in run
-S10, shorter than the transistor figures above, because the model leaves out the converter's
+S11, shorter than the transistor figures above, because the model leaves out the converter's
 wake. The model gives CKOUT a 50% duty cycle and switches VIN at once
 when TSEL moves.
 
@@ -317,12 +317,12 @@ Band selection at wake
 ----------------------
 
 The best band code is the code whose CKOUT frequency at VCTRL = VREF lies nearest 800 MHz. In run
-S10 it is code 5 at tt (796.9 MHz), 13 at ss, 1.62 V, -40 C (797.2 MHz), 4 at ff, 1.98 V, 85 C
+S11 it is code 5 at tt (796.9 MHz), 13 at ss, 1.62 V, -40 C (797.2 MHz), 4 at ff, 1.98 V, 85 C
 (794.3 MHz), 10 at ss, 1.62 V, 85 C (797.8 MHz) and 3 at ff, 1.98 V, -40 C (807.6 MHz), from the
 function bench's band search on the extracted ring core. Adjacent codes differ by 8.8% in current,
 and by 4.6% at codes 11 to 14, where ss at -40 C lands with the least tuning above f(VREF); the
 neighbouring codes that the search measured lie 1.8% (ss, -40 C, code 12) to 6.5% (ff, 85 C,
-code 5) away in frequency. With the best code, run S10 leaves at least 48.1 MHz of tuning below
+code 5) away in frequency. With the best code, run S11 leaves at least 48.1 MHz of tuning below
 f(VREF) and 31.1 MHz above it at every corner (both at ss, 85 C, where f(VREF) is 796.4 MHz). The
 band map of the present bias over all sixteen codes has not been run.
 
@@ -417,7 +417,7 @@ VALID follows until TEST_EN falls, and a CKCNT below about 10 MHz can raise VALI
 short window. Both lie far below any frequency that the ring gives. The test logic holds 37 flip-flops and is timed for CKCNT at 2.5 ns at the fast corner
 and 4.0 ns at the slow one.
 
-In run S10 the 32-cycle counts of the whole circuit (extracted ring core, logic in Icarus) were
+In run S11 the 32-cycle counts of the whole circuit (extracted ring core, logic in Icarus) were
 57 and 69 at tt, 59 and 66 at ss at both temperatures, 56 and 72 at ff, 85 C and 56 and 74 at
 ff, -40 C, within 0.873 counts of the frequencies measured from the CKOUT waveform. The logic's bench around the model (logic_bench) compares 63
 windows exactly, with CKCNT from 25 to 851 MHz in both window lengths, a dead CKCNT, a stopped
@@ -494,7 +494,7 @@ With EN low, every bias gate is switched to the rail that turns its device off, 
 translation branch of the ring core is opened, the dividers' dynamic nodes are cleared, and
 REF_CLK is stopped at the test logic's input gate. No node is left floating.
 
-In run S10 the macro draws 0.074 uA from VDD at ff, 1.98 V, 85 C with EN and TEST_EN low and
+In run S11 the macro draws 0.074 uA from VDD at ff, 1.98 V, 85 C with EN and TEST_EN low and
 REF_CLK running at 100 MHz, the routed test logic included. With the bias of run S9, REF_CLK
 held low gave 0.080 uA, and the routed logic alone draws 27.2 nA with REF_CLK running and 35.0 nA
 with it held low, against its budget of 500 nA (``signoff sim`` of the power-down bench, and an
@@ -536,7 +536,7 @@ The macro's outline and pin placement are not drawn yet, so no total area is giv
 Not met
 -------
 
-Every row of the specification is met in run S10 except the stretch row on phase noise. The
+Every row of the specification is met in run S11 except the stretch row on phase noise. The
 points below stand in the project's pending list with their reasons.
 
 
@@ -555,7 +555,7 @@ points below stand in the project's pending list with their reasons.
      - up to 11.8% (ff, 1.98 V) and 13.2% (ff, high resistors) at codes 0 to 6 on the bias
        before its refit, against the plan's 9%
      - the band map of the present bias has not been run; the codes in use at ff (3 and 4) step
-       by 5.4% and 6.5% in frequency in run S10's band search
+       by 5.4% and 6.5% in frequency in run S11's band search
    * - band step in the fine codes
      - 8.8% in current at codes 6 to 10, against the plan's 6% there
      - the fine steps (4.6%) now sit at codes 11 to 14, where ss, -40 C lands with the least
@@ -571,7 +571,7 @@ points below stand in the project's pending list with their reasons.
      - 458 to 1384 MHz/V at codes 4 to 0 near VCTRL = 1.4 V, in the model's records of the bias
        before its refit
      - the records have not been remade; the band search now picks code 4 at ff, 85 C and code
-       3 at ff, -40 C, with 229.5 and 290.0 MHz/V on the transistors in run S10
+       3 at ff, -40 C, with 232.9 and 288.8 MHz/V on the transistors in run S11
    * - converter settling at low ITAIL
      - over 10 ns for a 50 mV step in 9 of 30 mismatch seeds
      - no row depends on it, as each tuning level is held 50 ns
@@ -582,7 +582,7 @@ points below stand in the project's pending list with their reasons.
      - not built
      - the locked limits ask for these rows, and no bench for them exists yet
    * - CI run time
-     - 7003 s for the sign-off of every row in run S10, with other runs beside it
+     - 8020 s and 42,969 CPU-seconds for the whole of CI in run S11, its spec check 5912 s
      - the tuning and test-mode runs on the extracted ring core set the time
 
 The bias, converter and output buffer are not drawn, and antenna rules are not run on the drawn

@@ -9,6 +9,291 @@ run S9 on the flow's routed netlist) or as its RTL in Icarus through d_cosim (te
 start-up). From run S9 on, the real-number model and the logic's benches around it are part of
 every run. Runs S1 to S4 were made on the first circuit, with every block a schematic.
 
+Run S11, CI
+-----------
+
+``.ci/run`` on a fresh clone with an empty HOME, 2026-12-27, at commit d16a46a ("Converter wake:
+the pair's tails reach the stage reference through 118 kOhm"), ring core extracted, other blocks
+schematic, at the five corners of the locked limits. From this run on, the benches of the whole
+VCO simulate the netlist with parallel copies of a transistor folded into one instance, which
+leaves the circuit unchanged (see the failure note on the run time), and the start-up row takes
+the worst of three wakes, with VCTRL at 0.4, 0.9 and 1.4 V. Start-up runs at the crossings (below)
+shared the machine at the lowest priority for its first hour, and at normal priority for 19 of
+the last 26 minutes of its spec check. The itaro spec check took 5912 s and ended OPEN with 26 of 29 items passed: the
+three that failed are the rows not built yet, each on the pending list, and the phase-noise
+stretch row missed and was printed. Of its planted faults, the bias start-up gate on the wrong
+enable gave bias_start from 76.1 to 1400 ns over the five corners, the window's terminal count off
+by one gave 76 failures of logic_bench, and the degeneration resistor at a fifth of its length
+took the model's Kvco to 267.3 to 643.7 MHz/V, above the limit at three corners, so model_kvco
+caught it: the faults check passed, 3 of 3, in 1182 s. The itaro configuration ended SIGNOFF
+OPEN, every failing item on the pending list. The ring core configuration passed DRC, LVS, extraction and its five
+frequency rows (446 s), and its planted layout fault was caught: SIGNOFF PASS. The whole of CI took
+8020 s of wall time and 42,969 CPU-seconds (user and system time of the processes that it waited
+for), exit 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 85 C
+     - ss, 1.62 V, 85 C
+     - ff, 1.98 V, -40 C
+     - mismatch, worst of 8
+     - status
+   * - function_tt, function: CKDIV4 at VREF, best code (MHz)
+     - 194 to 206, 190 to 210
+     - 199.14 (code 5)
+     - 199.27 (code 13)
+     - 198.71 (code 4)
+     - 199.42 (code 10)
+     - 201.74 (code 3)
+     -
+     - met
+   * - function_rhigh: the same at ff, 1.98 V, 85 C, high resistors and capacitors (MHz)
+     - 190 to 210
+     - 193.95 (code 15)
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - tuning_low: lowest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at most 776
+     - 722.2
+     - 744.5
+     - 699.0
+     - 748.4
+     - 696.2
+     - 755.3 (sample 1)
+     - met
+   * - tuning_high: highest f, VCTRL 0.4 to 1.4 V (MHz)
+     - at least 824
+     - 864.7
+     - 829.9
+     - 893.9
+     - 827.5
+     - 924.2
+     - 849.2 (sample 6)
+     - met
+   * - kvco: largest in 50 mV steps (MHz/V)
+     - at most 400
+     - 165.4
+     - 133.2
+     - 232.9
+     - 112.7
+     - 288.8
+     - 227.2 (sample 2)
+     - met
+   * - technique: NOR span over plain span
+     - at most 0.6
+     - 0.3951
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - startup: EN to settled period, VCTRL 0.4 / 0.9 / 1.4 V (ns)
+     - at most 100
+     - 51.5 / 46.8 / 44.9
+     - 50.4 / 48.9 / 47.4
+     - 65.9 / 50.3 / 53.7
+     - 58.7 / 55.7 / 52.7
+     - 58.4 / 45.7 / 43.2
+     -
+     - met
+   * - bias_start: EN to settled reference (ns)
+     - at most 50
+     - 24.4
+     - 31.1
+     - 31.0
+     - 46.5
+     - 31.0
+     -
+     - met
+   * - bias_ramp: reference after a supply ramp (%)
+     - 98 to 102
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     -
+     - met
+   * - powerdown: supply current, EN low, REF_CLK at 100 MHz, routed logic (uA)
+     - at most 1
+     -
+     -
+     - 0.0740
+     -
+     -
+     -
+     - met
+   * - active: supply current running (mA)
+     - at most 1.2
+     - 0.5982
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - testmode: 32-cycle count error (counts)
+     - at most 1
+     - 0.785 (57, 69)
+     - 0.560 (59, 66)
+     - 0.476 (56, 72)
+     - 0.873 (59, 66)
+     - 0.296 (56, 74)
+     -
+     - met
+   * - model_agreement: model against transistors at VREF (%), model
+     - at most 3
+     - 0.512
+     - 0.443
+     - 0.653
+     - 0.309
+     - 0.582
+     -
+     - met
+   * - model_kvco: the model's largest Kvco in 50 mV steps (MHz/V), model
+     - at most 400
+     - 166.3
+     - 137.6
+     - 207.5
+     - 117.4
+     - 265.9
+     -
+     - met
+   * - logic_bench: failures of the bench around the model, RTL
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - logic_reset: unknown outputs, RTL, with a power-up held from time zero
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - flow_drc, flow_antenna: violations of the routed logic
+     - 0
+     - 0 and 0
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - setup_slow, hold_slow: slack at the slow Liberty corner, 5% derate (ns)
+     - at least 0
+     - 0.4144 and 0.1712
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - setup_fast, hold_fast: slack at the fast Liberty corner, 5% derate (ns)
+     - at least 0
+     - 1.5758 and 0.1196
+     -
+     -
+     -
+     -
+     -
+     - met
+   * - phase_noise at 1 MHz, stretch (dBc/Hz)
+     - at most -85
+     - -70.03
+     - -70.66
+     - -67.78
+     - -72.16
+     - -67.97
+     -
+     - missed
+
+Against run S10 the function figures and the phase-noise estimate are the same to the printed
+digit, and tuning moves by at most 0.3 MHz and Kvco by at most 3.4 MHz/V, from the fold, which
+changes the order of the simulator's sums, and from the converter's new tail resistor, which
+leaves its DC unchanged; the two were not separated at every corner (at tt the fold alone gave
+165.42 MHz/V in a run of the tuning bench). The mismatch samples draw
+other values than in run S10, since a folded group of units takes one draw at the mismatch of
+that many units, and took codes 4 to 6. With VCTRL at VREF the wakes equal run S10's within 1.4
+ns; with VCTRL at 0.4 V they are the slowest of the three at every corner. The model's start-up
+delay read 34.3, 45.2, 42.7, 59.0 and 43.7 ns in the column order above.
+
+Wall time of each bench run, from the first to the last file that it wrote, in seconds: tuning
+1051 to 1818 for each of its thirteen runs, testmode 1696 to 2676, technique 807, startup 586 to
+789 (three wakes side by side in each), model 478 to 640, powerdown 370, active 247, function 126
+to 245, function_crossing 143, bias_start 63 to 99, phase_noise 20 to 29, logic 9, flow 5,
+logic_reset 1. The three test-mode runs that ended last shared the machine with the start-up runs
+at the crossings for their last 20 minutes.
+
+Start-up bench with a 20 ps step
+--------------------------------
+
+After run S11 the start-up bench steps 20 ps, as the tuning staircase does, where run S11
+stepped 10 ps. ``signoff sim`` of the start-up bench, 2026-12-27, on the netlists of commit
+d16a46a with that bench, ring core extracted, other blocks schematic, wake with VCTRL at 0.4 /
+0.9 / 1.4 V: 50.1 / 46.8 / 44.9 ns at tt (code 5) against run S11's 51.5 / 46.8 / 44.9, and
+64.5 / 50.3 / 53.7 ns at ff, 1.98 V, 85 C (code 4) against 65.9 / 50.3 / 53.7. The two wakes that
+moved moved by 1.4 ns, about one period, where the first period within 2% falls. The other corners
+were not run with 20 ps; the crossings above were run with 10 ps.
+
+Start-up at the crossings, on the present converter
+---------------------------------------------------
+
+The start-up bench (band search, then three wakes) at the crossings, 2026-12-27, with the netlists
+of commit d16a46a, ring core extracted, other blocks schematic: ``signoff sim`` with ``--at`` for
+the supply and temperature crossings, and the crossings run's own headers for the passive ones.
+Worst wake over VCTRL 0.4 / 0.9 / 1.4 V, each within 100 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - best code
+     - wake, VCTRL 0.4 / 0.9 / 1.4 V (ns)
+   * - ss, 1.98 V, -40 C, high passives
+     - 7
+     - 61.0 / 40.5 / 47.3
+   * - ss, 1.98 V, 85 C, high passives
+     - 6
+     - 50.7 / 50.2 / 50.8
+   * - ff, 1.62 V, 85 C, low passives
+     - 3
+     - 66.9 / 53.1 / 48.5
+   * - ff, 1.62 V, -40 C, low passives
+     - 6
+     - 44.9 / 41.8 / 39.9
+   * - tt, 1.62 V, -40 C
+     - 9
+     - 45.0 / 44.7 / 43.0
+   * - ss, 1.62 V, -40 C, low passives
+     - 7
+     - 48.9 / 44.7 / 43.1
+   * - ff, 1.98 V, 85 C, high passives
+     - 15
+     - 86.8 / 66.2 / 63.7
+
+The slowest wake is at ff, 1.98 V, 85 C with high passives, where the bias carries its least
+current and itself settles in 51.4 ns (crossings run of the refitted bias). The first of these
+runs (ss, 1.98 V, -40 C) had the machine to itself with the sign-off run; the others ran beside
+it, and a first attempt at ff, 1.62 V, 85 C at the lowest priority gave no value within the
+bench's 30 minutes and was run again.
+
 Run S10, CI
 -----------
 

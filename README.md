@@ -23,8 +23,10 @@ moves only the HIGH width of each period. The macro wakes within 100 ns of an EN
 
 The ring core and the plain ring are simulated from the extracted netlists of their drawn layout
 (Magic, capacitance only); the bias, converter and output buffer are schematics with estimated
-wire loads. Every figure below comes from run S10, the CI run of 2026-12-27 at commit add7d92,
-which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs; the
+wire loads. The benches of the whole VCO fold parallel copies of a transistor into one instance
+before they simulate, which leaves the circuit unchanged and cut the analysis of a 30 ns
+transient at typical from 32.6 to 11.7 s. Every figure below comes from run S11, the CI run of
+2026-12-27 at commit d16a46a, which the document [doc/results.rst](doc/results.rst) records in full with the earlier runs; the
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives them with the macro's description.
 Rows not met yet stand in [signoff/pending](signoff/pending). The corners are tt, 1.80 V, 27 C,
 ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C. The mismatch figures are the worst of eight
@@ -36,38 +38,40 @@ model, logic rows from the RTL in Icarus, flow rows from the routed test logic.
 | function_tt, CKDIV4 at VREF with the best code | 194 to 206 MHz | 199.14 MHz (code 5) | | met |
 | function, the same over corners | 190 to 210 MHz | 199.14 MHz | 201.74 MHz (code 3), ff 1.98 V -40 C | met |
 | function_rhigh, the same at ff 1.98 V 85 C with high passives | 190 to 210 MHz | | 193.95 MHz (code 15) | met |
-| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 722.3 MHz | 748.4 MHz, ss 1.62 V 85 C | met |
-| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 864.6 MHz | 827.5 MHz, ss 1.62 V 85 C | met |
-| kvco, largest in 50 mV steps | at most 400 MHz/V | 166.5 MHz/V | 290.0 MHz/V, ff 1.98 V -40 C | met |
-| tuning_low, mismatch | at most 776 MHz | | 736.4 MHz, sample 7 | met |
-| tuning_high, mismatch | at least 824 MHz | | 841.5 MHz, sample 3 | met |
-| kvco, mismatch | at most 400 MHz/V | | 202.9 MHz/V, sample 3 | met |
-| technique, NOR span over plain span | at most 0.6 | 0.3948 | | met |
-| startup, EN to settled period | at most 100 ns | 46.8 ns | 55.7 ns, ss 1.62 V 85 C | met |
-| bias_start, EN to settled reference | at most 50 ns | 24.4 ns | 46.2 ns, ss 1.62 V 85 C | met |
+| tuning_low, lowest f over VCTRL 0.4 to 1.4 V | at most 776 MHz | 722.2 MHz | 748.4 MHz, ss 1.62 V 85 C | met |
+| tuning_high, highest f over VCTRL 0.4 to 1.4 V | at least 824 MHz | 864.7 MHz | 827.5 MHz, ss 1.62 V 85 C | met |
+| kvco, largest in 50 mV steps | at most 400 MHz/V | 165.4 MHz/V | 288.8 MHz/V, ff 1.98 V -40 C | met |
+| tuning_low, mismatch | at most 776 MHz | | 755.3 MHz, sample 1 | met |
+| tuning_high, mismatch | at least 824 MHz | | 849.2 MHz, sample 6 | met |
+| kvco, mismatch | at most 400 MHz/V | | 227.2 MHz/V, sample 2 | met |
+| technique, NOR span over plain span | at most 0.6 | 0.3951 | | met |
+| startup, EN to settled period, worst of VCTRL 0.4, 0.9, 1.4 V | at most 100 ns | 51.5 ns (VCTRL 0.4 V) | 65.9 ns, ff 1.98 V 85 C, VCTRL 0.4 V | met |
+| bias_start, EN to settled reference | at most 50 ns | 24.4 ns | 46.5 ns, ss 1.62 V 85 C | met |
 | bias_ramp, reference after a supply ramp | 98 to 102 % | 100 % | 100 % | met |
 | powerdown, supply current with EN low, REF_CLK running | at most 1 uA | | 0.0740 uA, ff 1.98 V 85 C | met |
 | active, supply current running | at most 1.2 mA | 0.5982 mA | | met |
 | testmode, 32-cycle count error | at most 1 count | 0.785 | 0.873, ss 1.62 V 85 C | met |
 | model_agreement, model against transistors at VREF | at most 3 % | 0.512 % | 0.653 %, ff 1.98 V 85 C | met |
-| model_kvco, the model's largest Kvco | at most 400 MHz/V | 166.3 MHz/V | 266.0 MHz/V, ff 1.98 V -40 C | met |
+| model_kvco, the model's largest Kvco | at most 400 MHz/V | 166.3 MHz/V | 265.9 MHz/V, ff 1.98 V -40 C | met |
 | logic_bench, failures around the model | 0 | 0 | | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | met |
+| logic_reset, unknown outputs, a power-up held from time zero included | 0 | 0 | | met |
 | flow_drc, flow_antenna, violations after routing | 0 | 0, 0 | | met |
 | setup_slow, hold_slow, 5% derate | at least 0 ns | | 0.4144 ns, 0.1712 ns | met |
 | setup_fast, hold_fast, 5% derate | at least 0 ns | | 1.5758 ns, 0.1196 ns | met |
 | phase_noise at 1 MHz, stretch | at most -85 dBc/Hz | -70.0 dBc/Hz | -67.8 dBc/Hz, ff 1.98 V 85 C | missed |
 
-In run S10 the itaro spec check ends OPEN with 26 of 29 items passed: the three that failed are
+In run S11 the itaro spec check ends OPEN with 26 of 29 items passed: the three that failed are
 the rows of the locked limits not built yet, each on the pending list, and the phase-noise stretch
-row is missed and printed. Its three planted faults are caught, and the itaro configuration ends `SIGNOFF OPEN`, every failing
-item on the pending list. The ring core configuration had passed DRC, LVS and extraction and was
-running its frequency rows when these figures were recorded. The drawn ring core and plain ring pass their own configuration,
-`signoff/ring_core.toml` (DRC, LVS, extraction and the frequency rows of each ring alone), with an
-area of 2994.9 um² (3055 um² for the plain ring). The results document also records the runs kept
-outside CI. The crossings run was repeated on the present bias, and every crossing meets the
-function row. The runs of start-up with VCTRL at both ends of its range, of tuning and Kvco over
-30 mismatch samples at typical and of the model's records were made on the bias before its
+row is missed and printed. Its three planted faults are caught, and the itaro configuration ends
+`SIGNOFF OPEN`, every failing item on the pending list. The drawn ring core and plain ring pass
+their own configuration, `signoff/ring_core.toml` (DRC, LVS, extraction and the frequency rows of
+each ring alone), with `SIGNOFF PASS` and an area of 2994.9 um² (3055 um² for the plain ring).
+The results document also records the runs kept outside CI. The crossings run of the refitted
+bias meets the function row at every crossing. The start-up bench was run at every
+supply, temperature and passive crossing on the present converter, and every wake there is within
+100 ns at VCTRL 0.4, 0.9 and 1.4 V (86.8 ns at worst, ff 1.98 V 85 C with high passives, VCTRL
+0.4 V). The runs of start-up under mismatch at both ends of the control range, of tuning and Kvco
+over 30 mismatch samples at typical and of the model's records were made on the bias before its
 refit and have not been repeated.
 
 ![ring core layout](doc/ring_core_layout.png)
@@ -129,30 +133,35 @@ simulation views `make logic` builds from `rtl/itaro_test.sv`.
 
 ## Run time
 
-The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took more than 8700 s of wall time on 8
-cores in run S10 (commit add7d92), on a machine that ran a tuning bench about 2.5 times slower
-than run S9's (2909 s), with other runs of this project beside it for its first 40 minutes and
-two block runs at the lowest priority throughout. The itaro spec check alone took
-7003 s. Its CPU-seconds were not measured, so the budget of 12,000 CPU-seconds is not
-shown met or missed. It misses the aim of 30 minutes. Wall time of
-each bench run in run S10, from the first to the last file that it wrote, with the ring core
-extracted:
+The whole of CI, `.ci/run` on a fresh clone with an empty HOME, took 8020 s of wall time on
+8 cores in run S11 (commit d16a46a), and 42,969 CPU-seconds (user and system time of every
+process that it waited for, as its last lines print). Start-up runs at the crossings shared the
+machine, at the lowest priority in its first hour and at normal priority for 19 of the last 26
+minutes of its spec check. The itaro spec check took 5912 s, its
+faults 1182 s, the ring core's configuration after it about 480 s and the build before them about
+470 s. The run misses the aim of 30 minutes and the budget of 12,000 CPU-seconds, and its wall
+time is over two hours. Three changes after run S11, none of them run as a whole yet, cut that
+time: the two configurations now run at once and the flow beside the rest of the build, which
+changes no figure, and the start-up bench steps 20 ps, as the tuning staircase does, where run
+S11 stepped 10 ps (one start-up bench at tt and ff, 85 C with 20 ps is in Results). Wall time of each bench run in run S11, from the first to the last file that it
+wrote, with the ring core extracted; runs share the machine's cores, so a run is slower while
+eight others are running:
 
 | bench | runs | wall time of one run (s) |
 |---|---|---|
-| tuning | 5 corners and 8 mismatch samples | 1774 to 2369 |
-| testmode | 5 corners | 2116 to 2905 |
-| model | 5 corners, and 5 more for its planted fault | 407 to 977 |
-| technique | typical | 751 |
-| startup | 5 corners | 505 to 696 |
-| function | 5 corners | 229 to 454 |
-| active | typical | 367 |
-| powerdown | ff 1.98 V 85 C | 323 |
-| function_crossing | ff 1.98 V 85 C, high passives | 130 |
-| bias_start | 5 corners | 45 to 52 |
-| phase_noise | 5 corners | 34 to 48 |
-| logic | no corner | 10 |
-| flow | no corner, reading the result of `make flow` | 4 |
+| tuning | 5 corners and 8 mismatch samples | 1051 to 1818 |
+| testmode | 5 corners | 1696 to 2676 |
+| technique | typical | 807 |
+| startup | 5 corners, three wakes each | 586 to 789 |
+| model | 5 corners, and 5 more for its planted fault | 478 to 640 |
+| powerdown | ff 1.98 V 85 C | 370 |
+| active | typical | 247 |
+| function | 5 corners | 126 to 245 |
+| function_crossing | ff 1.98 V 85 C, high passives | 143 |
+| bias_start | 5 corners | 63 to 99 |
+| phase_noise | 5 corners | 20 to 29 |
+| logic | no corner | 9 |
+| flow | no corner, reading the result of `make flow` | 5 |
 | logic_reset | no corner | 1 |
 
 ## Layout of the repository
