@@ -207,7 +207,8 @@ Every figure in this table comes from run S11, the CI run of 2026-12-27 at commi
      -
      -
      - extracted
-   * - start-up, EN edge to every period within 2%
+   * - start-up, EN edge to every period within 2%, worst of VCTRL 0.4, 0.9 and 1.4 V (at 0.4 V at
+       every corner)
      - at most 100
      - 51.5
      - 50.4
