@@ -143,7 +143,11 @@ faults 1182 s, the ring core's configuration after it about 480 s and the build 
 time is over two hours. Three changes after run S11, none of them run as a whole yet, cut that
 time: the two configurations now run at once and the flow beside the rest of the build, which
 changes no figure, and the start-up bench steps 20 ps, as the tuning staircase does, where run
-S11 stepped 10 ps (one start-up bench at tt and ff, 85 C with 20 ps is in Results). Wall time of each bench run in run S11, from the first to the last file that it
+S11 stepped 10 ps (one start-up bench at tt and ff, 85 C with 20 ps is in Results). A start of
+`.ci/run` on a fresh clone at commit 63a237e built everything, passed its tests, and ran both
+configurations at once: the ring core's ended `SIGNOFF PASS` beside the itaro run, whose
+function figures equalled run S11's; that run was stopped during its tuning runs, so its wall
+time was not measured. Wall time of each bench run in run S11, from the first to the last file that it
 wrote, with the ring core extracted; runs share the machine's cores, so a run is slower while
 eight others are running:
 
