@@ -16,8 +16,8 @@ def wake(best, vctrl):
     vdd = spice.corner()["vdd"]
     en = f"pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + 0.1}n {vdd})"
     name = f"startup_{vctrl:.1f}".replace(".", "p")
-    # a 20 ps step, as in the tuning staircase, reads a period within 0.2% of a 10 ps step, a tenth
-    # of the 2% that the wake is judged by
+    # a 20 ps step, as in the tuning staircase: against 10 ps it moved the wakes at tt and at ff,
+    # 85 C by at most 1.4 ns, about one period, where the first period within 2% falls
     data = vco.run_oscillating(name, best, vctrl, EDGE_NS + 160, ["v(ckout)", "v(en)"], en=en, start=False,
                                step="20p")
     # the edge is taken where the buffered EN crosses mid-supply

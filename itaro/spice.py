@@ -75,13 +75,18 @@ def corner_header(name):
     return model_header(process, rescap, temp, vdd, name)
 
 
-def header(name, path):
-    """A model header for one corner, with the files signoff includes, for runs made outside it."""
-    # runs of one bench in several threads write the same header, so it is replaced whole
+def write_whole(path, text):
+    """Write text to path by replacing the file whole, since several threads of one bench may
+    write the same file; returns path."""
     scratch = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
-    scratch.write_text(corner_header(name))
+    scratch.write_text(text)
     os.replace(scratch, path)
     return path
+
+
+def header(name, path):
+    """A model header for one corner, with the files signoff includes, for runs made outside it."""
+    return write_whole(path, corner_header(name))
 
 
 def includes(top=True, logic="cosim", cells=True):
@@ -165,11 +170,7 @@ def fold(text):
 def folded_netlist(sources, path):
     """The given netlists, joined and folded, written to path; returns path."""
     text = "".join(Path(source).read_text() + "\n" for source in sources)
-    # several threads of one bench may write it, so it is replaced whole
-    scratch = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
-    scratch.write_text(fold(text))
-    os.replace(scratch, path)
-    return path
+    return write_whole(path, fold(text))
 
 
 def drawn_netlist(folder):
